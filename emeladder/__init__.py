@@ -1,0 +1,1 @@
+"""emeladder: 10-bit current-sink trim DAC on IHP SG13G2."""
