@@ -7,7 +7,7 @@ CELLS := bias_mirror msb_array steer_branch steer_leg rr_ladder opamp out_stage
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists logic test signoff clean
+.PHONY: all netlists logic test clean
 all: netlists logic
 
 netlists: $(NETLISTS)
@@ -17,6 +17,11 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || (echo "no subcircuit $* in $@"; rm -f $@; exit 1)
+
+# rewrite the leaf-cell sheets from their descriptions in xschem/generate
+.PHONY: schematics
+schematics:
+	$(PYTHON) -m xschem.generate
 
 logic: build/logic/emeladder_logic.spice
 
@@ -31,3 +36,25 @@ build/logic/emeladder_logic.spice: build/logic/emeladder_logic.json scripts/logi
 
 clean:
 	rm -rf build
+
+# the project's tests: pytest, then the whole sign-off
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/emeladder.toml
+
+# recorded runs for the review's findings
+RECORD := $(PYTHON) scripts/record_run.py
+.PHONY: dr1 dr2 dr3 dr4 runs
+runs: dr1 dr2 dr3 dr4
+
+dr1: netlists
+	$(RECORD) dr1_ladder runs/dr1_ladder.sp --corners tt,slow,slow_hot
+
+dr2: netlists
+	$(RECORD) dr2_opamp_offset runs/dr2_opamp_offset.sp --corners tt --mismatch --seed 1
+
+dr3: netlists
+	$(RECORD) dr3_unit_mismatch runs/dr3_unit_mismatch.sp --corners tt --mismatch --seed 1
+
+dr4: all
+	$(RECORD) dr4_pin_sweep runs/dr4_pin_sweep.sp --corners slow,slow_hot

@@ -42,9 +42,7 @@ def header(corner, mismatch, seed):
 
 def netlists():
     found = sorted((ROOT / "build" / "xschem").glob("*.spice"))
-    found += sorted((ROOT / "build" / "logic").glob("*.spice"))
-    found += [ROOT / "spice" / "emeladder_core.spice", ROOT / "spice" / "emeladder.spice"]
-    return [path for path in found if path.exists()]
+    return found
 
 
 def main():

@@ -1,0 +1,96 @@
+Design notes
+============
+
+Each design failure met on the way, with its cause and its fix. The figures
+come from the block decks that were run while each cell was designed, at the
+corner named.
+
+Bias and current array
+----------------------
+
+VBC from VDD came up late
+   A separate VBC leg (a PMOS from VBP into a replica cascode diode) came up
+   after VBN. Charging the unit drains then coupled through the units'
+   gate-drain capacitance into VBN, and IREF peaked at 1.467 V at slow during
+   the supply ramp. VBC is now taken from the IREF node through 50 kOhm, so
+   the drains charge before the units turn on (peak 1.293 V at slow on the
+   block deck) and 2.5 uA are saved.
+
+Branch resistors over their mismatch budget
+   At 1 um wide the branch resistor pair alone gave 0.086 % a branch against
+   its 0.07 % budget. The resistors are 2 um wide and 231.2 um long (0.040 %),
+   and the reference resistors follow.
+
+Cascodes too small for slow_hot
+   At slow_hot the unit sits near its Vdsat, and cascodes of 20 to 40 um lost
+   0.08 % to 0.36 % of the branch current with the output at 0.5 V. A
+   160u/1u cascode deep in weak inversion, with the unit drains near 0.43 V at
+   tt, loses 0.046 % at 0.5 V.
+
+Self-referenced bias
+   Taking the VBP leg's cascode gate from VBC would have allowed a
+   zero-current state between VBP and VBC. That gate is on IREF.
+
+Op-amp and output stage
+-----------------------
+
+Input pair headroom
+   With its well tied to its source the PMOS pair's tail sat at 1.3 V to
+   1.5 V, and the pair saturated poorly at slow_hot. The well is tied to VDD,
+   which lifts the tail to 1.8 V to 1.93 V.
+
+Second-stage offset
+   A copy of the load geometry in the second stage would put about 10 pF on
+   the first-stage output. A short 3u/4u device, sized so that the first-stage
+   output matches the diode side, keeps the systematic offset at 0.011 mV at
+   tt.
+
+Right-half-plane zero
+   With a 10 kOhm nulling resistor the loop had 46 to 50 degrees. 34 kOhm
+   moves the zero out, and 8.1 pF of Miller capacitance (from 11.5 pF) puts
+   the crossover near 0.9 MHz.
+
+Dump-bus follower moves with code
+   A plain follower's gate-source voltage moves with the dumped current, 67 mV
+   at tt with a 2 uA bleed. An 8 uA bleed gives 33 mV at tt and 44 mV at
+   125 C, still outside the 40 mV window when hot, and that bleed puts the
+   output stage at 28 uA against its 18 uA budget.
+
+M_rc saturation in weak inversion
+   The model's saturation voltage stops falling near four thermal voltages
+   (0.105 V to 0.14 V), above the 0.08 V available at the pin's low end.
+   Doubling M_rc's width gained only 5 mV. Regulation still holds at tt.
+
+Steering and ladder
+-------------------
+
+Branch break gap almost closed at fast
+   With equal-sized NOR gates the gap before the DUMP switch closed was 55 ps
+   at fast, and 26 pA still flowed while both switches were nominally off,
+   because the NOR tripped before the falling gate was below COM plus Vth.
+   Weak 1 um pull-ups and strong 2 um pull-downs lower the trip point, giving
+   0.14 ns.
+
+Ladder resistors over their mismatch budget
+   2 um wide unit resistors gave 0.16 % over 200 draws. 2.5 um by 77.02 um
+   gives 0.12 % to 0.13 %, against 0.15 %.
+
+Port currents hide conduction
+   Channel charge at the gate edges moves pulses of 30 uA to 90 uA through the
+   switches, so a port current can't show whether a switch conducts. The
+   break-before-make checks read each device's drain current, and the
+   make-before-break checks its channel conductance.
+
+Whole circuit and benches
+-------------------------
+
+Every operating point fell back to gmin stepping
+   The whole core's operating point never converged by plain Newton
+   iteration, so each took about 6 s. Source stepping alone (srcsteps=1,
+   gminsteps=0) converges in about 2 s, and the DC benches use it.
+
+Loop state lost between analyses
+   ngspice opens a new plot with every analysis, and vectors made with let
+   belong to the plot that was current. The DC and AC benches keep their loop
+   state in the const plot and carry results across in shell variables, as
+   residuals from code x 100 nA so that the carries keep their digits.

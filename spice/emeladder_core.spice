@@ -1,0 +1,56 @@
+* emeladder analog core
+
+* loop opened at the op-amp output (OPOUT to GATE) for the stability bench
+.subckt emeladder_loop VDD VDDD VSS IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6 OPOUT GATE
+
+* bias and current array
+Xbias VDD VSS IREF VBN VBC VBP bias_mirror
+Xarray VSS VBN VBC COM1 COM2 COM3 COM4 COM5 COM6 COM7 FEED msb_array
+
+* thermometer steering, dump to VDD
+Xsteer1 VDD VDDD VSS T1 COM1 IOUT VDD steer_branch
+Xsteer2 VDD VDDD VSS T2 COM2 IOUT VDD steer_branch
+Xsteer3 VDD VDDD VSS T3 COM3 IOUT VDD steer_branch
+Xsteer4 VDD VDDD VSS T4 COM4 IOUT VDD steer_branch
+Xsteer5 VDD VDDD VSS T5 COM5 IOUT VDD steer_branch
+Xsteer6 VDD VDDD VSS T6 COM6 IOUT VDD steer_branch
+Xsteer7 VDD VDDD VSS T7 COM7 IOUT VDD steer_branch
+
+* R-2R ladder and its leg switches
+Xladder VDD VSS FEED L0 L1 L2 L3 L4 L5 L6 DUMPBUS rr_ladder
+Xleg0 VDD VDDD VSS B0 L0 NODE DUMPBUS steer_leg
+Xleg1 VDD VDDD VSS B1 L1 NODE DUMPBUS steer_leg
+Xleg2 VDD VDDD VSS B2 L2 NODE DUMPBUS steer_leg
+Xleg3 VDD VDDD VSS B3 L3 NODE DUMPBUS steer_leg
+Xleg4 VDD VDDD VSS B4 L4 NODE DUMPBUS steer_leg
+Xleg5 VDD VDDD VSS B5 L5 NODE DUMPBUS steer_leg
+Xleg6 VDD VDDD VSS B6 L6 NODE DUMPBUS steer_leg
+
+* regulated cascode
+Xamp VDD VSS VBP DUMPBUS NODE OPOUT opamp
+Xout VDD VSS VBP VBN GATE NODE DUMPBUS IOUT out_stage
+
+* estimated wire loads
+* The bias lines and COM nets run across the 16 x 16 array (about 150 um), NODE and
+* DUMPBUS across seven leg switches and the op-amp inputs, IOUT to all seven branch switches.
+Cw_vbn VBN VSS 150f
+Cw_vbc VBC VSS 150f
+Cw_vbp VBP VSS 100f
+Cw_com1 COM1 VSS 60f
+Cw_com2 COM2 VSS 60f
+Cw_com3 COM3 VSS 60f
+Cw_com4 COM4 VSS 60f
+Cw_com5 COM5 VSS 60f
+Cw_com6 COM6 VSS 60f
+Cw_com7 COM7 VSS 60f
+Cw_feed FEED VSS 60f
+Cw_node NODE VSS 100f
+Cw_dump DUMPBUS VSS 100f
+Cw_iout IOUT VSS 150f
+Cw_gate OPOUT VSS 30f
+.ends emeladder_loop
+
+* closed loop, as the IP uses it
+.subckt emeladder_core VDD VDDD VSS IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6
+Xloop VDD VDDD VSS IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6 GATE GATE emeladder_loop
+.ends emeladder_core
