@@ -58,3 +58,8 @@ dr3: netlists
 
 dr4: all
 	$(RECORD) dr4_pin_sweep runs/dr4_pin_sweep.sp --corners slow,slow_hot
+
+# whole IP at typical, code against current
+.PHONY: typical
+typical: all
+	$(PYTHON) scripts/run_deck.py benches/function.sp --corner tt | grep -E '^code|max_error_pct|iref_peak_v'

@@ -10,17 +10,20 @@ Vload load_drive 0 0.8
 Xload IOUT load_drive 0 pin_load
 Xdut VDD VDDD 0 IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6 emeladder_core
 
-.option reltol=1e-5 abstol=1e-14 srcsteps=1 gminsteps=0
 
 .control
-* Loop state lives in the const plot, because every op opens a new plot. Values
-* cross over through shell variables as residuals from code x 100 nA, to keep
-* their digits.
+* Every operating point starts from zero. Source stepping is the fast path, with the
+* supply ramp of a transient op behind it. gmin stepping is off, because it can land
+* in a state where the loop does not regulate; each point's NODE is checked.
+option gminsteps=0 srcsteps=1
 op
 let supply_now = v(VDD)
 let high_now = v(VDDD)
 set supply_text = $&supply_now
 set high_text = $&high_now
+
+* Loop state lives in the const plot, because every op opens a new plot. Values
+* cross over through shell variables, currents as residuals from code x 100 nA.
 setplot const
 let supply = $supply_text
 let high = $high_text
@@ -30,7 +33,7 @@ let pin_error_max = 0
 compose codes values 0 1023 127 128 255 256 383 384 511 512 639 640 767 768 895 896 31 32 63 64 927 928 959 960
 foreach side 0 1
   let pin = 0.8 + $side * (supply - 1.6)
-  echo "# code residual_from_code_x_100nA" > sweep_$side.txt
+  echo "# code residual_from_code_x_100nA" > sweep_{$side}.txt
   let k = 0
   while k < length(codes)
     let code = codes[k]
@@ -57,8 +60,21 @@ foreach side 0 1
     let pass = 0
     while pass < passes
       alter vload dc = $&drive
+      set before = "$curplot"
       op
-      let residual_now = (v(load_drive) - v(IOUT)) / 1k - code * 100n
+      set after = "$curplot"
+      let offset_now = abs(v(xdut.xloop.NODE) - v(xdut.xloop.DUMPBUS))
+      if "$before" = "$after"
+        echo "dnl: no operating point at code $&code"
+        quit 1
+      end
+      if offset_now > 1m
+        echo "dnl: NODE not regulated at code $&code, ramping the supplies instead"
+        option srcsteps=0 noopiter
+        op
+        option srcsteps=1
+      end
+      let residual_now = (v(load_drive) - v(IOUT)) / 1k - const.code * 100n
       let vout_now = v(IOUT)
       set residual_text = $&residual_now
       set vout_text = $&vout_now
@@ -80,7 +96,7 @@ foreach side 0 1
       let pin_error_max = abs(vout - pin)
     end
     echo "pin end $side, code $&code: i = $&current A, v(iout) = $&vout V"
-    echo "$&code $&residual" >> sweep_$side.txt
+    echo "$&code $&residual" >> sweep_{$side}.txt
     let k = k + 1
   end
 end

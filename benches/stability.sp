@@ -14,7 +14,6 @@ Xdut VDD VDDD 0 IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6 OPOUT GATE e
 Vprobe GATE OPOUT dc 0 ac 0
 Iprobe 0 OPOUT dc 0 ac 0
 
-.option srcsteps=1 gminsteps=0
 
 .control
 * Loop state lives in the const plot, because every analysis opens a new plot.

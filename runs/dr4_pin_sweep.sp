@@ -6,51 +6,44 @@ emeladder pin sweep below the compliance range at full scale
 Vvdd VDD 0 {vdd}
 Vvddd VDDD 0 {vddd}
 Xiref IREF 0 iref_source
-Vload load_drive 0 0.8
-Xload IOUT load_drive 0 pin_load
 Xdut VDD VDDD 0 IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6 emeladder_core
 
-.option reltol=1e-5 abstol=1e-14 srcsteps=1 gminsteps=0
+* load source placed so that the pin sits at v(pin_target) for the current in v(expected)
+Vpin pin_target 0 0.8
+Vexpected expected 0 102.3u
+Bload load_drive 0 V = v(pin_target) + v(expected) * 1k
+Xload IOUT load_drive 0 pin_load
+
+.option reltol=1e-5
 
 .control
-* Loop state lives in the const plot, because every op opens a new plot.
 op
 let high_now = v(VDDD)
 set high_text = $&high_now
-setplot const
-let high = $high_text
 foreach line t1 t2 t3 t4 t5 t6 t7 b0 b1 b2 b3 b4 b5 b6
-  alter v$line dc = $&high
+  alter v$line dc = $high_text
 end
 
-* step the pin from 0.80 V down to 0.70 V, placing it twice at each step
-let previous = 0
+* sweep the pin down from 0.80 V, the second time with the measured full scale
+dc vpin 0.8 0.7 -0.01
+let full_now = (v(load_drive) - v(IOUT)) / 1k
+let full_first = full_now[0]
+set full_text = $&full_first
+alter vexpected dc = $full_text
+dc vpin 0.8 0.7 -0.01
+let full = (v(load_drive) - v(IOUT)) / 1k
+let pin = v(IOUT)
+
+* current at each pin voltage, and what each 10 mV step lost
 let k = 0
-while k <= 10
-  let pin = 0.80 - k * 0.01
-  let drive = pin + 102.3u * 1k
-  let pass = 0
-  while pass < 2
-    alter vload dc = $&drive
-    op
-    let residual_now = (v(load_drive) - v(IOUT)) / 1k - 102.3u
-    let vout_now = v(IOUT)
-    set residual_text = $&residual_now
-    set vout_text = $&vout_now
-    setplot const
-    let current = 102.3u + $residual_text
-    let vout = $vout_text
-    let drive = pin + current * 1k
-    let pass = pass + 1
-  end
-  let pin_mv = floor(vout * 1000 + 0.5)
-  echo "pin $&vout V: i = $&current A"
-  echo "i_pin_$&pin_mv = $&current"
+while k < length(full)
+  let pin_mv = floor(pin[k] * 1000 + 0.5)
+  let current_ua = full[k] * 1e6
+  echo "i_ua_pin_$&pin_mv = $&current_ua"
   if k > 0
-    let loss_lsb = (previous - current) / 100n
+    let loss_lsb = (full[k - 1] - full[k]) / 100n
     echo "loss_lsb_pin_$&pin_mv = $&loss_lsb"
   end
-  let previous = current
   let k = k + 1
 end
 .endc
