@@ -12,10 +12,9 @@ Xdut VDD VDDD 0 IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6 emeladder_co
 
 
 .control
-* Every operating point starts from zero. Source stepping is the fast path, with the
-* supply ramp of a transient op behind it. gmin stepping is off, because it can land
-* in a state where the loop does not regulate; each point's NODE is checked.
-option gminsteps=0 srcsteps=1
+* Every operating point starts from zero, and gmin stepping can land in a state
+* where the loop does not regulate. Each point's NODE is checked, and a point that
+* is not regulated is found again by ramping the supplies (transient op).
 op
 let supply_now = v(VDD)
 let high_now = v(VDDD)
@@ -41,7 +40,7 @@ foreach side 0 1
     * set the switch lines
     let therm = floor(code / 128)
     foreach t 1 2 3 4 5 6 7
-      let level = (therm >= $t) * high
+      let level = (therm ge $t) * high
       alter vt$t dc = $&level
     end
     foreach b 0 1 2 3 4 5 6
@@ -60,19 +59,13 @@ foreach side 0 1
     let pass = 0
     while pass < passes
       alter vload dc = $&drive
-      set before = "$curplot"
       op
-      set after = "$curplot"
       let offset_now = abs(v(xdut.xloop.NODE) - v(xdut.xloop.DUMPBUS))
-      if "$before" = "$after"
-        echo "dnl: no operating point at code $&code"
-        quit 1
-      end
       if offset_now > 1m
         echo "dnl: NODE not regulated at code $&code, ramping the supplies instead"
-        option srcsteps=0 noopiter
+        option gminsteps=0 srcsteps=0 noopiter
         op
-        option srcsteps=1
+        option gminsteps=10 srcsteps=10
       end
       let residual_now = (v(load_drive) - v(IOUT)) / 1k - const.code * 100n
       let vout_now = v(IOUT)

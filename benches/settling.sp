@@ -31,7 +31,7 @@ foreach edge 18.2u 23.2u
     quit 1
   end
   * band is held negative outside this edge's window
-  let inside = (time > t_edge) * (time < t_final)
+  let inside = (time gt t_edge) * (time lt t_final)
   let band = inside * (abs(v(IOUT) - final) - 50u) - (1 - inside) * 1
   let t_settle = -1
   meas tran t_settle when band=0 fall=last

@@ -84,13 +84,33 @@ Port currents hide conduction
 Whole circuit and benches
 -------------------------
 
-Every operating point fell back to gmin stepping
-   The whole core's operating point never converged by plain Newton
-   iteration, so each took about 6 s. Source stepping alone (srcsteps=1,
-   gminsteps=0) converges in about 2 s, and the DC benches use it.
+Operating points of the whole core are slow and can be wrong
+   An operating point of the whole core takes about 2.5 s at tt with source
+   stepping and up to 20 s at slow, because plain Newton iteration from zero
+   never converges. Where ngspice falls back to gmin stepping it can land in a
+   state where NODE is not regulated (a code 0 current of 1.09 uA and a code
+   127 current 1.5 uA low were seen at tt). The dnl bench checks every point
+   for NODE within 1 mV of DUMPBUS and finds an unregulated point again by a
+   supply ramp (transient op). The power-up transients of the function bench
+   reach the regulated state. Whether the output stage has a second stable
+   state at power-up has not been analysed yet.
+
+DC sweeps through codes do not work
+   A DC sweep that steps the switch lines along the code path needs gmin or
+   source stepping at almost every point, because each latch in a level
+   shifter must flip, so it was slower than separate operating points.
+   Stepping codes in a transient instead leaves a settling tail of about 1 LSB
+   after 1.2 us, far from the 0.01 LSB that a DNL reading needs. Only the pin
+   sweeps of the compliance bench and the DR4 run use DC sweeps, where they
+   converge from point to point.
 
 Loop state lost between analyses
    ngspice opens a new plot with every analysis, and vectors made with let
    belong to the plot that was current. The DC and AC benches keep their loop
    state in the const plot and carry results across in shell variables, as
    residuals from code x 100 nA so that the carries keep their digits.
+
+Comparisons read as redirection
+   In a let expression ngspice reads ``<`` and ``>`` as file redirection, so
+   the settling bench's time window was empty. The benches use ``lt``,
+   ``gt`` and ``ge``.

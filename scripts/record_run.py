@@ -38,9 +38,10 @@ def main():
         print(f"record_run: {args.name} at {corner}", flush=True)
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         figures = [match.groups() for match in map(FIGURE.match, result.stdout.splitlines()) if match]
-        status = "passed" if result.returncode == 0 else "FAILED: " + result.stderr.strip().splitlines()[-1]
+        status = ("ngspice finished without error" if result.returncode == 0
+                  else "FAILED: " + result.stderr.strip().splitlines()[-1])
         failed |= result.returncode != 0
-        record += [f"{corner}", "-" * len(corner), "", f"Simulation {status}.", ""]
+        record += [f"{corner}", "-" * len(corner), "", f"{status}.", ""]
         record += [f"- {name} = {value}" for name, value in figures]
         record.append("")
         for name, value in figures:
