@@ -61,7 +61,8 @@ end of the table (R1 and R2).
        10 uA with 100 MOhm drives IREF far above any gate rating.
      - moderate
      - The reference cascode takes its gate from the IREF side.
-     - The function bench prints the peak v(IREF) of its supply ramp.
+     - The project's row iref_startup, the peak v(IREF) of the function
+       bench's supply ramp at most 1.5 V at every corner.
    * - DR7
      - Comparing means and spreads of 20 copies lets sampling noise decide
        the model agreement row.
@@ -84,10 +85,11 @@ end of the table (R1 and R2).
        row, because the function bench only writes ladder codes 0, 127 and 1.
      - serious
      - The function bench also writes ladder codes 1 to 64 through UPDATE.
-     - Goal on function.bit_weight_error_lsb, at most 0.5 LSB.
+     - The project's row ladder_bit_weights, at most 0.5 LSB at every corner.
    * - R2
      - A keep-alive return 1.5 % high makes codes 0 and 1 source current.
      - serious
      - The imbalance, systematic plus three sigma, is budgeted at 0.5 LSB
        and the mirrors are sized for it.
-     - Goal on dnl.zero_current_na, at most 50 nA.
+     - The project's rows zero_code_current and zero_code_current_mismatch,
+       at most 50 nA at every corner and in 40 mismatch runs.

@@ -18,7 +18,26 @@ The three MSBs drive seven equal thermometer branches of 128 LSB, each degenerat
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (transistors, no layout extracted yet), made by `signoff run signoff/emeladder.toml` at commit a83a3e0. The worst corner is named. Rows marked open are listed, with their reasons, in `signoff/pending`.
+
+| Row | Limit | Figure | Corner | State |
+|---|---|---|---|---|
+| function_typical | at most 2 % | 0.57 % | tt | met |
+| function_corners | at most 4 % | 0.75 % | slow_hot | met |
+| carry_dnl | at most 0.5 LSB | 0.257 LSB (slow not converged) | slow_hot | open |
+| carry_dnl_mismatch | at most 0.9 LSB, 40 runs | 0.349 LSB in 39 runs (one run gives no value) | tt | open |
+| carry_dnl_stretch | at most 0.25 LSB | 0.034 LSB | tt | met |
+| compliance | at most 0.25 LSB | 0.100 LSB | slow | met |
+| settling | at most 2 us | 2.85 us | slow | open |
+| supply_current | at most 200 uA | 171 uA | tt | met |
+| phase_margin | at least 55 deg | 67.9 deg (no crossover at slow_hot) | fast | open |
+| ladder_bit_weights | at most 0.5 LSB | 0.96 LSB | slow_hot | open |
+| zero_code_current | at most 50 nA | 4.3 nA (slow not converged) | fast | open |
+| iref_startup | at most 1.5 V | 1.75 V | slow | open |
+| inl_yield, gradient_inl, model_agreement | | model not built yet | | open |
+| logic and flow rows | | not built yet | | open |
+
+The review runs recorded under `doc/runs/` give the ladder legs binary within 0.012 % at slow_hot (DR1), an op-amp offset sigma of 0.155 mV against 0.15 mV with a keep-alive imbalance sigma of 12.2 nA (DR2), a branch sigma of 0.090 % with a unit gm/Id of 12.5 /V (DR3), and full scale holding to 0.78 V at slow but losing 3 LSB at 0.79 V at slow_hot (DR4).
 
 ## Ports
 
