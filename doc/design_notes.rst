@@ -61,6 +61,15 @@ M_rc saturation in weak inversion
    (0.105 V to 0.14 V), above the 0.08 V available at the pin's low end.
    Doubling M_rc's width gained only 5 mV. Regulation still holds at tt.
 
+Dump bus follows the resistor corner
+   DUMPBUS is set by a VBP current through rppd, so it tracks the rppd corner:
+   0.70 V at tt, 0.76 V to 0.80 V at slow_hot and 0.63 V to 0.67 V at fast on
+   the block deck. At slow_hot with the pin at 0.8 V this leaves M_rc no
+   headroom, and the whole-circuit runs show it as the missing crossover of
+   the stability bench at ladder code 127 and the 0.96 LSB error of ladder code
+   1 in the function bench. No fix is in this version. A reference that holds
+   the dump bus within its window at every corner is the next step.
+
 Steering and ladder
 -------------------
 
@@ -94,6 +103,12 @@ Operating points of the whole core are slow and can be wrong
    supply ramp (transient op). The power-up transients of the function bench
    reach the regulated state. Whether the output stage has a second stable
    state at power-up has not been analysed yet.
+
+Operating points that fail at slow
+   At slow the dnl bench's operating points take up to 20 s each and some
+   fail in every fallback, so its run exceeds the 30 minutes that signoff
+   allows. One operating point of mismatch sample 19 at tt fails the same
+   way. Both stay open until the core converges from zero.
 
 DC sweeps through codes do not work
    A DC sweep that steps the switch lines along the code path needs gmin or
