@@ -4,7 +4,7 @@
 .subckt emeladder_loop VDD VDDD VSS IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6 OPOUT GATE
 
 * bias and current array
-Xbias VDD VSS IREF VBN VBC VBP bias_mirror
+Xbias VDD VSS IREF VBN VBC VBP XR bias_mirror
 Xarray VSS VBN VBC COM1 COM2 COM3 COM4 COM5 COM6 COM7 FEED msb_array
 
 * thermometer steering, dump to VDD

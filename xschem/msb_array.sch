@@ -89,12 +89,12 @@ C {lab_pin.sym} 2080 160 0 0 {name=p65 lab=VBN}
 C {lab_pin.sym} 2120 190 0 1 {name=p66 lab=S7}
 C {lab_pin.sym} 2120 160 0 1 {name=p67 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2450 0 0 0 {name=MC8 l=1u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2470 -30 0 1 {name=p68 lab=LF}
-C {lab_pin.sym} 2430 0 0 0 {name=p69 lab=VBC}
-C {lab_pin.sym} 2470 30 0 1 {name=p70 lab=X8}
+C {lab_pin.sym} 2470 -30 0 1 {name=p68 lab=VSS}
+C {lab_pin.sym} 2430 0 0 0 {name=p69 lab=VSS}
+C {lab_pin.sym} 2470 30 0 1 {name=p70 lab=VSS}
 C {lab_pin.sym} 2470 0 0 1 {name=p71 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2450 160 0 0 {name=MU8[31:0] l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2470 130 0 1 {name=p72 lab=X8}
+C {lab_pin.sym} 2470 130 0 1 {name=p72 lab=LF}
 C {lab_pin.sym} 2430 160 0 0 {name=p73 lab=VBN}
 C {lab_pin.sym} 2470 190 0 1 {name=p74 lab=S8}
 C {lab_pin.sym} 2470 160 0 1 {name=p75 lab=VSS}

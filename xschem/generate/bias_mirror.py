@@ -22,6 +22,7 @@ CELL = Cell(
         ("out", "VBN"),
         ("out", "VBC"),
         ("out", "VBP"),
+        ("out", "XR"),
     ],
     groups=[
         Group("reference leg, 25 units for 10 uA", rows=3, devices=[

@@ -17,6 +17,11 @@ def output(branch):
 # stack each cascode above its 32 units
 sinks = []
 for branch in BRANCHES:
+    if branch == LADDER_FEED:
+        sinks.append(nmos(f"MC{branch}", w="160u", l=CASCODE_L, ng=16, d="VSS", g="VSS", s="VSS"))
+        sinks.append(nmos(f"MU{branch}", count=UNITS_PER_BRANCH, **UNIT_SINK,
+                          d="LF", g="VBN", s=f"S{branch}"))
+        continue
     sinks.append(nmos(f"MC{branch}", w="160u", l=CASCODE_L, ng=16,
                       d=output(branch), g="VBC", s=f"X{branch}"))
     sinks.append(nmos(f"MU{branch}", count=UNITS_PER_BRANCH, **UNIT_SINK,
