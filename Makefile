@@ -7,8 +7,8 @@ CELLS := bias_mirror msb_array steer_branch steer_leg rr_ladder opamp out_stage
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists logic test clean
-all: netlists logic
+.PHONY: all netlists logic nodesets test clean
+all: netlists logic nodesets
 
 netlists: $(NETLISTS)
 
@@ -24,6 +24,17 @@ schematics:
 	$(PYTHON) -m xschem.generate
 
 logic: build/logic/emeladder_logic.spice
+
+# nodesets of the core for the DC and AC benches
+nodesets: build/bench/core_nodesets.spice build/bench/loop_nodesets.spice
+
+build/bench/core_nodesets.spice: scripts/nodesets.py spice/emeladder_core.spice $(NETLISTS)
+	@mkdir -p build/bench
+	$(PYTHON) scripts/nodesets.py emeladder_core xdut $@ spice/emeladder_core.spice $(NETLISTS)
+
+build/bench/loop_nodesets.spice: scripts/nodesets.py spice/emeladder_core.spice $(NETLISTS)
+	@mkdir -p build/bench
+	$(PYTHON) scripts/nodesets.py emeladder_loop xdut $@ spice/emeladder_core.spice $(NETLISTS)
 
 # synthesise the update register onto the kit cells
 build/logic/emeladder_logic.json: rtl/emeladder_logic.sv synth/synth.ys
@@ -63,3 +74,12 @@ dr4: all
 .PHONY: typical
 typical: all
 	$(PYTHON) scripts/run_deck.py benches/function.sp --corner tt | grep -E '^code|max_error_pct|iref_peak_v'
+
+# msb_array layout, drawn by Magic from the placement table
+.PHONY: layout
+layout: build/layout/msb_array.gds
+
+build/layout/msb_array.gds: layout/msb_array.tcl layout/placement.csv layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/msb_array.tcl > build/layout/magic.log 2>&1 || (tail build/layout/magic.log; exit 1)
+	$(PYTHON_EXE) layout/extblock.py build/layout/msb_array_magic.gds $@

@@ -1,6 +1,6 @@
 emeladder compliance: full scale as the pin moves across its range
 .include $ROOT/benches/fixtures.spice
-.include $ROOT/benches/core_inputs.spice
+.include $ROOT/benches/code_inputs.spice
 .include $ROOT/spice/emeladder_core.spice
 
 Vvdd VDD 0 {vdd}
@@ -13,24 +13,29 @@ Vpin pin_target 0 0.8
 Vexpected expected 0 0
 Bload load_drive 0 V = v(pin_target) + v(expected) * 1k
 Xload IOUT load_drive 0 pin_load
+.param pin=0.8
+
+.include $ROOT/build/bench/core_nodesets.spice
 
 .option reltol=1e-5
 
 .control
-* zero scale at the low end, for the LSB
+* zero scale at the low end, for the LSB, and the start point of the nodesets
 op
 let zero_now = (v(load_drive) - v(IOUT)) / 1k
 let supply_now = v(VDD)
-let high_now = v(VDDD)
 set zero_text = $&zero_now
-set high_text = $&high_now
 let high_end = supply_now - 0.8
 set high_end_text = $&high_end
+.endc
+.include $ROOT/build/bench/core_nodesets_low.spice
+.control
 
 * every switch line on
 foreach line t1 t2 t3 t4 t5 t6 t7 b0 b1 b2 b3 b4 b5 b6
-  alter v$line dc = $high_text
+  alterparam $line=1
 end
+reset
 
 * sweep the pin twice, the second time with the measured full scale
 alter vexpected dc = 102.3u

@@ -1,32 +1,47 @@
 emeladder dnl: carries of the analog core with the pin at both ends of its range
 .include $ROOT/benches/fixtures.spice
-.include $ROOT/benches/core_inputs.spice
+.include $ROOT/benches/code_inputs.spice
 .include $ROOT/spice/emeladder_core.spice
 
 Vvdd VDD 0 {vdd}
 Vvddd VDDD 0 {vddd}
 Xiref IREF 0 iref_source
-Vload load_drive 0 0.8
+.param pin=0.8 drive=0.8
+Vload load_drive 0 {drive}
 Xload IOUT load_drive 0 pin_load
 Xdut VDD VDDD 0 IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6 emeladder_core
 
+.include $ROOT/build/bench/core_nodesets.spice
 
 .control
-* Every operating point starts from zero, and gmin stepping can land in a state
-* where the loop does not regulate. Each point's NODE is checked, and a point that
-* is not regulated is found again by ramping the supplies (transient op).
+* Find the start point of each pin end at code 0 from zero. Every later point
+* starts from its nodesets: the latches from the code, every other net from the
+* start point of its pin end.
+echo "dnl: start point, pin end 0"
 op
 let supply_now = v(VDD)
-let high_now = v(VDDD)
 set supply_text = $&supply_now
-set high_text = $&high_now
+.endc
+.include $ROOT/build/bench/core_nodesets_low.spice
+.control
+let high_end = $supply_text - 0.8
+alterparam side=1
+alterparam pin=$&high_end
+alterparam drive=$&high_end
+reset
+echo "dnl: start point, pin end 1"
+op
+.endc
+.include $ROOT/build/bench/core_nodesets_high.spice
 
-* Loop state lives in the const plot, because every op opens a new plot. Values
-* cross over through shell variables, currents as residuals from code x 100 nA.
+.control
+* Loop state lives in the const plot, because every op opens a new plot.
 setplot const
 let supply = $supply_text
-let high = $high_text
 let pin_error_max = 0
+let latch_errors = 0
+let rc_vds_min = 10
+let top_x_max = 0
 
 * end points first, then the MSB carries and the ladder top carries at thermometer 0 and 7
 compose codes values 0 1023 127 128 255 256 383 384 511 512 639 640 767 768 895 896 31 32 63 64 927 928 959 960
@@ -37,16 +52,18 @@ foreach side 0 1
   while k < length(codes)
     let code = codes[k]
 
-    * set the switch lines
+    * set the switch lines, and the latch nodesets with them
     let therm = floor(code / 128)
     foreach t 1 2 3 4 5 6 7
-      let level = (therm ge $t) * high
-      alter vt$t dc = $&level
+      let level = therm ge $t
+      alterparam t$t=$&level
     end
     foreach b 0 1 2 3 4 5 6
-      let level = (floor(code / 2^$b) - 2 * floor(code / 2^($b + 1))) * high
-      alter vb$b dc = $&level
+      let level = floor(code / 2^$b) - 2 * floor(code / 2^($b + 1))
+      alterparam b$b=$&level
     end
+    alterparam pin=$&pin
+    alterparam side=$side
 
     * place the pin from the end points, which are placed twice
     if k < 2
@@ -58,19 +75,38 @@ foreach side 0 1
     end
     let pass = 0
     while pass < passes
-      alter vload dc = $&drive
+      alterparam drive=$&drive
+      reset
+      echo "dnl: point side $side code $&code pass $&pass"
       op
-      let offset_now = abs(v(xdut.xloop.NODE) - v(xdut.xloop.DUMPBUS))
-      if offset_now > 1m
-        echo "dnl: NODE not regulated at code $&code, ramping the supplies instead"
-        option gminsteps=0 srcsteps=0 noopiter
-        op
-        option gminsteps=10 srcsteps=10
-      end
       let residual_now = (v(load_drive) - v(IOUT)) / 1k - const.code * 100n
       let vout_now = v(IOUT)
+      let offset_now = abs(v(xdut.xloop.node) - v(xdut.xloop.dumpbus))
+      let vds_now = v(IOUT) - v(xdut.xloop.node)
+      let top_x_now = v(xdut.xloop.feed) - v(xdut.xloop.xarray.x1)
+
+      * every latch must hold its own switch line
+      let wrong_now = 0
+      let wrong_now = wrong_now + ((v(xdut.xloop.xsteer1.gon) gt v(VDD) / 2) ne (v(T1) gt v(VDDD) / 2))
+      let wrong_now = wrong_now + ((v(xdut.xloop.xsteer2.gon) gt v(VDD) / 2) ne (v(T2) gt v(VDDD) / 2))
+      let wrong_now = wrong_now + ((v(xdut.xloop.xsteer3.gon) gt v(VDD) / 2) ne (v(T3) gt v(VDDD) / 2))
+      let wrong_now = wrong_now + ((v(xdut.xloop.xsteer4.gon) gt v(VDD) / 2) ne (v(T4) gt v(VDDD) / 2))
+      let wrong_now = wrong_now + ((v(xdut.xloop.xsteer5.gon) gt v(VDD) / 2) ne (v(T5) gt v(VDDD) / 2))
+      let wrong_now = wrong_now + ((v(xdut.xloop.xsteer6.gon) gt v(VDD) / 2) ne (v(T6) gt v(VDDD) / 2))
+      let wrong_now = wrong_now + ((v(xdut.xloop.xsteer7.gon) gt v(VDD) / 2) ne (v(T7) gt v(VDDD) / 2))
+      let wrong_now = wrong_now + ((v(xdut.xloop.xleg0.gon) gt v(VDD) / 2) ne (v(B0) gt v(VDDD) / 2))
+      let wrong_now = wrong_now + ((v(xdut.xloop.xleg1.gon) gt v(VDD) / 2) ne (v(B1) gt v(VDDD) / 2))
+      let wrong_now = wrong_now + ((v(xdut.xloop.xleg2.gon) gt v(VDD) / 2) ne (v(B2) gt v(VDDD) / 2))
+      let wrong_now = wrong_now + ((v(xdut.xloop.xleg3.gon) gt v(VDD) / 2) ne (v(B3) gt v(VDDD) / 2))
+      let wrong_now = wrong_now + ((v(xdut.xloop.xleg4.gon) gt v(VDD) / 2) ne (v(B4) gt v(VDDD) / 2))
+      let wrong_now = wrong_now + ((v(xdut.xloop.xleg5.gon) gt v(VDD) / 2) ne (v(B5) gt v(VDDD) / 2))
+      let wrong_now = wrong_now + ((v(xdut.xloop.xleg6.gon) gt v(VDD) / 2) ne (v(B6) gt v(VDDD) / 2))
       set residual_text = $&residual_now
       set vout_text = $&vout_now
+      set offset_text = $&offset_now
+      set vds_text = $&vds_now
+      set top_x_text = $&top_x_now
+      set wrong_text = $&wrong_now
       setplot const
       let residual = $residual_text
       let vout = $vout_text
@@ -85,13 +121,37 @@ foreach side 0 1
       let lsb = (current - zero) / 1023
     end
 
+    * refuse a point whose loop or latches do not hold the code
+    if $offset_text > 1e-3
+      echo "dnl: NODE is not regulated at code $&code, pin end $side"
+      quit 1
+    end
+    let latch_errors = latch_errors + $wrong_text
     if abs(vout - pin) > pin_error_max
       let pin_error_max = abs(vout - pin)
     end
-    echo "pin end $side, code $&code: i = $&current A, v(iout) = $&vout V"
+    if $side = 0
+      if $vds_text < rc_vds_min
+        let rc_vds_min = $vds_text
+      end
+      if abs($top_x_text) > top_x_max
+        let top_x_max = abs($top_x_text)
+      end
+    end
+    echo "pin end $side, code $&code: i = $&current A, v(iout) = $&vout V, latch errors $wrong_text"
     echo "$&code $&residual" >> sweep_{$side}.txt
     let k = k + 1
   end
+end
+
+* report the operating margins of the ladder path at the pin's low end
+let top_x_mv = top_x_max * 1000
+echo "rc_vds_min_v = $&rc_vds_min"
+echo "top_minus_x_mv = $&top_x_mv"
+echo "latch_errors = $&latch_errors"
+if latch_errors > 0
+  echo "dnl: a latch did not hold its switch line"
+  quit 1
 end
 
 * refuse a run whose pin left its place

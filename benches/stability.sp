@@ -1,12 +1,13 @@
 emeladder stability: regulated-cascode loop gain, broken at the op-amp output
 .include $ROOT/benches/fixtures.spice
-.include $ROOT/benches/core_inputs.spice
+.include $ROOT/benches/code_inputs.spice
 .include $ROOT/spice/emeladder_core.spice
 
 Vvdd VDD 0 {vdd}
 Vvddd VDDD 0 {vddd}
 Xiref IREF 0 iref_source
-Vload load_drive 0 0.8
+.param pin=0.8 drive=0.8
+Vload load_drive 0 {drive}
 Xload IOUT load_drive 0 pin_load
 Xdut VDD VDDD 0 IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6 OPOUT GATE emeladder_loop
 
@@ -15,16 +16,30 @@ Vprobe GATE OPOUT dc 0 ac 0
 Iprobe 0 OPOUT dc 0 ac 0
 
 
+.include $ROOT/build/bench/loop_nodesets.spice
+
 .control
-* Loop state lives in the const plot, because every analysis opens a new plot.
+* Find the start point of each pin end at ladder code 0. Every later point starts
+* from its nodesets: the latches from the code, every other net from its start point.
 op
 let supply_now = v(VDD)
-let high_now = v(VDDD)
 set supply_text = $&supply_now
-set high_text = $&high_now
+.endc
+.include $ROOT/build/bench/loop_nodesets_low.spice
+.control
+let high_end = $supply_text - 0.8
+alterparam side=1
+alterparam pin=$&high_end
+alterparam drive=$&high_end
+reset
+op
+.endc
+.include $ROOT/build/bench/loop_nodesets_high.spice
+
+.control
+* Loop state lives in the const plot, because every analysis opens a new plot.
 setplot const
 let supply = $supply_text
-let high = $high_text
 let worst = 180
 
 * ladder codes 0, 1, 43 and 127 with the pin at each end
@@ -32,11 +47,14 @@ foreach side 0 1
   let pin = 0.8 + $side * (supply - 1.6)
   foreach code 0 1 43 127
     foreach b 0 1 2 3 4 5 6
-      let level = (floor($code / 2^$b) - 2 * floor($code / 2^($b + 1))) * high
-      alter vb$b dc = $&level
+      let level = floor($code / 2^$b) - 2 * floor($code / 2^($b + 1))
+      alterparam b$b=$&level
     end
     let drive = pin + $code * 100n * 1k
-    alter vload dc = $&drive
+    alterparam side=$side
+    alterparam pin=$&pin
+    alterparam drive=$&drive
+    reset
 
     * voltage injection, then current injection
     alter vprobe ac = 1

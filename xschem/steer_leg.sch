@@ -4,142 +4,192 @@ K {}
 V {}
 S {}
 E {}
-T {Written by python3 -m xschem.generate (make schematics) from xschem/generate/steer_leg.py. Edit that file, not this sheet.} -400 -260 0 0 0.2 0.2 {}
-T {Ladder leg steering, make before break} -400 -220 0 0 0.5 0.5 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VDDD}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=VSS}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=IN}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=COM}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=OUT}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=DUMP}
-T {input inverter at VDDD} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPI l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=p8 lab=VDDD}
-C {lab_pin.sym} -20 0 0 0 {name=p9 lab=IN}
-C {lab_pin.sym} 20 30 0 1 {name=p10 lab=INB}
-C {lab_pin.sym} 20 0 0 1 {name=p11 lab=VDDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=MNI l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 130 0 1 {name=p12 lab=INB}
-C {lab_pin.sym} -20 160 0 0 {name=p13 lab=IN}
-C {lab_pin.sym} 20 190 0 1 {name=p14 lab=VSS}
-C {lab_pin.sym} 20 160 0 1 {name=p15 lab=VSS}
-T {MPI: twice the NMOS, hv PMOS is weak at 1.08 V} 0 220 0 0 0.2 0.2 {}
-T {level shifter, VDDD to VDD} 0 330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 410 0 0 {name=MPL1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 380 0 1 {name=p16 lab=VDD}
-C {lab_pin.sym} -20 410 0 0 {name=p17 lab=Q}
-C {lab_pin.sym} 20 440 0 1 {name=p18 lab=QB}
-C {lab_pin.sym} 20 410 0 1 {name=p19 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 570 0 0 {name=MPL2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 540 0 1 {name=p20 lab=VDD}
-C {lab_pin.sym} -20 570 0 0 {name=p21 lab=QB}
-C {lab_pin.sym} 20 600 0 1 {name=p22 lab=Q}
-C {lab_pin.sym} 20 570 0 1 {name=p23 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 350 410 0 0 {name=MNL1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 370 380 0 1 {name=p24 lab=QB}
-C {lab_pin.sym} 330 410 0 0 {name=p25 lab=IN}
-C {lab_pin.sym} 370 440 0 1 {name=p26 lab=VSS}
-C {lab_pin.sym} 370 410 0 1 {name=p27 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 350 570 0 0 {name=MNL2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 370 540 0 1 {name=p28 lab=Q}
-C {lab_pin.sym} 330 570 0 0 {name=p29 lab=INB}
-C {lab_pin.sym} 370 600 0 1 {name=p30 lab=VSS}
-C {lab_pin.sym} 370 570 0 1 {name=p31 lab=VSS}
-T {MPL1: long and narrow, so a 1.08 V pull-down wins at ss -40 C} 0 630 0 0 0.2 0.2 {}
-T {MNL1: pulls QB down within 2 ns at slow} 350 660 0 0 0.2 0.2 {}
-T {NAND pair, a gate falls only after the other gate is high} 0 770 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 850 0 0 {name=MPAGON l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 820 0 1 {name=p32 lab=VDD}
-C {lab_pin.sym} -20 850 0 0 {name=p33 lab=QB}
-C {lab_pin.sym} 20 880 0 1 {name=p34 lab=NGON}
-C {lab_pin.sym} 20 850 0 1 {name=p35 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1010 0 0 {name=MPBGON l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 980 0 1 {name=p36 lab=VDD}
-C {lab_pin.sym} -20 1010 0 0 {name=p37 lab=GDUMP}
-C {lab_pin.sym} 20 1040 0 1 {name=p38 lab=NGON}
-C {lab_pin.sym} 20 1010 0 1 {name=p39 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 350 850 0 0 {name=MNAGON l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 370 820 0 1 {name=p40 lab=NGON}
-C {lab_pin.sym} 330 850 0 0 {name=p41 lab=QB}
-C {lab_pin.sym} 370 880 0 1 {name=p42 lab=SGON}
-C {lab_pin.sym} 370 850 0 1 {name=p43 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 350 1010 0 0 {name=MNBGON l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 370 980 0 1 {name=p44 lab=SGON}
-C {lab_pin.sym} 330 1010 0 0 {name=p45 lab=GDUMP}
-C {lab_pin.sym} 370 1040 0 1 {name=p46 lab=VSS}
-C {lab_pin.sym} 370 1010 0 1 {name=p47 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 850 0 0 {name=MPCGON l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 820 0 1 {name=p48 lab=VDD}
-C {lab_pin.sym} 680 850 0 0 {name=p49 lab=NGON}
-C {lab_pin.sym} 720 880 0 1 {name=p50 lab=BGON}
-C {lab_pin.sym} 720 850 0 1 {name=p51 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1010 0 0 {name=MNCGON l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 980 0 1 {name=p52 lab=BGON}
-C {lab_pin.sym} 680 1010 0 0 {name=p53 lab=NGON}
-C {lab_pin.sym} 720 1040 0 1 {name=p54 lab=VSS}
-C {lab_pin.sym} 720 1010 0 1 {name=p55 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1050 850 0 0 {name=MPDGON l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1070 820 0 1 {name=p56 lab=VDD}
-C {lab_pin.sym} 1030 850 0 0 {name=p57 lab=BGON}
-C {lab_pin.sym} 1070 880 0 1 {name=p58 lab=GON}
-C {lab_pin.sym} 1070 850 0 1 {name=p59 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1050 1010 0 0 {name=MNDGON l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1070 980 0 1 {name=p60 lab=GON}
-C {lab_pin.sym} 1030 1010 0 0 {name=p61 lab=BGON}
-C {lab_pin.sym} 1070 1040 0 1 {name=p62 lab=VSS}
-C {lab_pin.sym} 1070 1010 0 1 {name=p63 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 850 0 0 {name=MPAGDUMP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 820 0 1 {name=p64 lab=VDD}
-C {lab_pin.sym} 1380 850 0 0 {name=p65 lab=Q}
-C {lab_pin.sym} 1420 880 0 1 {name=p66 lab=NGDUMP}
-C {lab_pin.sym} 1420 850 0 1 {name=p67 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1010 0 0 {name=MPBGDUMP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 980 0 1 {name=p68 lab=VDD}
-C {lab_pin.sym} 1380 1010 0 0 {name=p69 lab=GON}
-C {lab_pin.sym} 1420 1040 0 1 {name=p70 lab=NGDUMP}
-C {lab_pin.sym} 1420 1010 0 1 {name=p71 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1750 850 0 0 {name=MNAGDUMP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1770 820 0 1 {name=p72 lab=NGDUMP}
-C {lab_pin.sym} 1730 850 0 0 {name=p73 lab=Q}
-C {lab_pin.sym} 1770 880 0 1 {name=p74 lab=SGDUMP}
-C {lab_pin.sym} 1770 850 0 1 {name=p75 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1750 1010 0 0 {name=MNBGDUMP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1770 980 0 1 {name=p76 lab=SGDUMP}
-C {lab_pin.sym} 1730 1010 0 0 {name=p77 lab=GON}
-C {lab_pin.sym} 1770 1040 0 1 {name=p78 lab=VSS}
-C {lab_pin.sym} 1770 1010 0 1 {name=p79 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 850 0 0 {name=MPCGDUMP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 820 0 1 {name=p80 lab=VDD}
-C {lab_pin.sym} 2080 850 0 0 {name=p81 lab=NGDUMP}
-C {lab_pin.sym} 2120 880 0 1 {name=p82 lab=BGDUMP}
-C {lab_pin.sym} 2120 850 0 1 {name=p83 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1010 0 0 {name=MNCGDUMP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 980 0 1 {name=p84 lab=BGDUMP}
-C {lab_pin.sym} 2080 1010 0 0 {name=p85 lab=NGDUMP}
-C {lab_pin.sym} 2120 1040 0 1 {name=p86 lab=VSS}
-C {lab_pin.sym} 2120 1010 0 1 {name=p87 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2450 850 0 0 {name=MPDGDUMP l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2470 820 0 1 {name=p88 lab=VDD}
-C {lab_pin.sym} 2430 850 0 0 {name=p89 lab=BGDUMP}
-C {lab_pin.sym} 2470 880 0 1 {name=p90 lab=GDUMP}
-C {lab_pin.sym} 2470 850 0 1 {name=p91 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2450 1010 0 0 {name=MNDGDUMP l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2470 980 0 1 {name=p92 lab=GDUMP}
-C {lab_pin.sym} 2430 1010 0 0 {name=p93 lab=BGDUMP}
-C {lab_pin.sym} 2470 1040 0 1 {name=p94 lab=VSS}
-C {lab_pin.sym} 2470 1010 0 1 {name=p95 lab=VSS}
-T {MNAGON: minimum logic sizes} 350 1070 0 0 0.2 0.2 {}
-T {MPDGON: drives the 40 um switch gate in 1 ns} 1050 1100 0 0 0.2 0.2 {}
-T {steering pair} 0 1210 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1290 0 0 {name=MSON l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1260 0 1 {name=p96 lab=OUT}
-C {lab_pin.sym} -20 1290 0 0 {name=p97 lab=GON}
-C {lab_pin.sym} 20 1320 0 1 {name=p98 lab=COM}
-C {lab_pin.sym} 20 1290 0 1 {name=p99 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 350 1290 0 0 {name=MSDUMP l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 370 1260 0 1 {name=p100 lab=DUMP}
-C {lab_pin.sym} 330 1290 0 0 {name=p101 lab=GDUMP}
-C {lab_pin.sym} 370 1320 0 1 {name=p102 lab=COM}
-C {lab_pin.sym} 370 1290 0 1 {name=p103 lab=VSS}
-T {MSON: leg size, Rsw 75 Ohm at slow_hot against 160 Ohm} 0 1350 0 0 0.2 0.2 {}
+T {Ladder leg steering, make before break} -140 -480 0 0 0.5 0.5 {}
+T {input inverter at VDDD} -100 -330 0 0 0.3 0.3 {}
+T {level shifter to VDD} 260 -330 0 0 0.3 0.3 {}
+T {NAND and buffer pairs: a gate falls only after the other is high} 620 -400 0 0 0.3 0.3 {}
+T {steering pair} 1660 -330 0 0 0.3 0.3 {}
+T {MPI twice the NMOS: the hv PMOS is weak at 1.08 V} -100 0 0 0 0.2 0.2 {}
+T {MPL long and narrow, so a 1.08 V pull-down wins at ss, -40 C} 260 0 0 0 0.2 0.2 {}
+T {minimum logic sizes; MPD and MND drive a 40 um switch gate in 1 ns} 620 0 0 0 0.2 0.2 {}
+T {both sides sit within millivolts, and the ladder must never see an open leg} 1660 0 0 0 0.2 0.2 {}
+T {MSON leg size: Rsw 75 Ohm at slow_hot against 160 Ohm (1% of 2R)} 1660 30 0 0 0.2 0.2 {}
+C {iopin.sym} -120 -420 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -120 -390 0 0 {name=p2 lab=VDDD}
+C {iopin.sym} -120 -360 0 0 {name=p3 lab=VSS}
+C {ipin.sym} -120 -150 0 0 {name=p4 lab=IN}
+C {iopin.sym} 1780 -40 0 0 {name=p5 lab=COM}
+C {iopin.sym} 1720 -240 3 0 {name=p6 lab=OUT}
+C {iopin.sym} 1840 -240 3 0 {name=p7 lab=DUMP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MPI l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MNI l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=VDDD}
+C {lab_pin.sym} 20 -200 0 1 {name=l2 lab=VDDD}
+C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=VSS}
+C {lab_pin.sym} 100 -150 0 1 {name=l5 lab=INB}
+N -120 -150 -60 -150 {lab=IN}
+N -60 -200 -60 -150 {lab=IN}
+N -60 -150 -60 -100 {lab=IN}
+N -60 -200 -20 -200 {lab=IN}
+N -60 -100 -20 -100 {lab=IN}
+N 20 -170 20 -150 {lab=INB}
+N 20 -150 20 -130 {lab=INB}
+N 20 -150 100 -150 {lab=INB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -200 0 0 {name=MPL1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -200 0 1 {name=MPL2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -100 0 0 {name=MNL1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -100 0 1 {name=MNL2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -230 0 1 {name=l6 lab=VDD}
+C {lab_pin.sym} 320 -200 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} 480 -230 0 0 {name=l8 lab=VDD}
+C {lab_pin.sym} 480 -200 0 0 {name=l9 lab=VDD}
+C {lab_pin.sym} 320 -70 0 1 {name=l10 lab=VSS}
+C {lab_pin.sym} 320 -100 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 480 -70 0 0 {name=l12 lab=VSS}
+C {lab_pin.sym} 480 -100 0 0 {name=l13 lab=VSS}
+C {lab_pin.sym} 280 -200 0 0 {name=l14 lab=Q}
+C {lab_pin.sym} 520 -200 0 1 {name=l15 lab=QB}
+C {lab_pin.sym} 280 -100 0 0 {name=l16 lab=IN}
+C {lab_pin.sym} 520 -100 0 1 {name=l17 lab=INB}
+C {lab_pin.sym} 360 -150 0 1 {name=l18 lab=QB}
+C {lab_pin.sym} 440 -150 0 0 {name=l19 lab=Q}
+N 320 -170 320 -150 {lab=QB}
+N 320 -150 320 -130 {lab=QB}
+N 320 -150 360 -150 {lab=QB}
+N 480 -170 480 -150 {lab=Q}
+N 480 -150 480 -130 {lab=Q}
+N 440 -150 480 -150 {lab=Q}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -240 0 0 {name=MPAGON l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -240 0 0 {name=MPBGON l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -140 0 0 {name=MNAGON l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -60 0 0 {name=MNBGON l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -270 0 1 {name=l20 lab=VDD}
+C {lab_pin.sym} 720 -240 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 820 -270 0 1 {name=l22 lab=VDD}
+C {lab_pin.sym} 820 -240 0 1 {name=l23 lab=VDD}
+C {lab_pin.sym} 720 -140 0 1 {name=l24 lab=VSS}
+C {lab_pin.sym} 720 -60 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} 720 -30 0 1 {name=l26 lab=VSS}
+C {lab_pin.sym} 640 -190 0 0 {name=l27 lab=QB}
+C {lab_pin.sym} 780 -240 0 0 {name=l28 lab=GDUMP}
+C {lab_pin.sym} 680 -60 0 0 {name=l29 lab=GDUMP}
+C {lab_pin.sym} 720 -100 0 0 {name=l30 lab=SGON}
+N 640 -240 680 -240 {lab=QB}
+N 640 -240 640 -190 {lab=QB}
+N 640 -190 640 -140 {lab=QB}
+N 640 -140 680 -140 {lab=QB}
+N 720 -210 720 -190 {lab=NGON}
+N 720 -190 820 -190 {lab=NGON}
+N 820 -190 820 -210 {lab=NGON}
+N 720 -190 720 -170 {lab=NGON}
+N 720 -110 720 -100 {lab=SGON}
+N 720 -100 720 -90 {lab=SGON}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -170 0 0 {name=MPCGON l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -70 0 0 {name=MNCGON l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -170 0 0 {name=MPDGON l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -70 0 0 {name=MNDGON l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -200 0 1 {name=l31 lab=VDD}
+C {lab_pin.sym} 920 -170 0 1 {name=l32 lab=VDD}
+C {lab_pin.sym} 920 -70 0 1 {name=l33 lab=VSS}
+C {lab_pin.sym} 920 -40 0 1 {name=l34 lab=VSS}
+C {lab_pin.sym} 1020 -200 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 1020 -170 0 1 {name=l36 lab=VDD}
+C {lab_pin.sym} 1020 -70 0 1 {name=l37 lab=VSS}
+C {lab_pin.sym} 1020 -40 0 1 {name=l38 lab=VSS}
+C {lab_pin.sym} 940 -120 0 1 {name=l39 lab=BGON}
+C {lab_pin.sym} 1060 -120 0 1 {name=l40 lab=GON}
+N 820 -190 840 -190 {lab=NGON}
+N 840 -190 840 -150 {lab=NGON}
+N 840 -150 840 -120 {lab=NGON}
+N 840 -120 860 -120 {lab=NGON}
+N 860 -170 880 -170 {lab=NGON}
+N 860 -170 860 -120 {lab=NGON}
+N 860 -120 860 -70 {lab=NGON}
+N 860 -70 880 -70 {lab=NGON}
+N 920 -140 920 -120 {lab=BGON}
+N 920 -120 920 -100 {lab=BGON}
+N 920 -120 940 -120 {lab=BGON}
+N 940 -120 960 -120 {lab=BGON}
+N 960 -170 980 -170 {lab=BGON}
+N 960 -170 960 -120 {lab=BGON}
+N 960 -120 960 -70 {lab=BGON}
+N 960 -70 980 -70 {lab=BGON}
+N 1020 -140 1020 -120 {lab=GON}
+N 1020 -120 1020 -100 {lab=GON}
+N 1020 -120 1060 -120 {lab=GON}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -240 0 0 {name=MPAGDUMP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -240 0 0 {name=MPBGDUMP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -140 0 0 {name=MNAGDUMP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -60 0 0 {name=MNBGDUMP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -270 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 1220 -240 0 1 {name=l42 lab=VDD}
+C {lab_pin.sym} 1320 -270 0 1 {name=l43 lab=VDD}
+C {lab_pin.sym} 1320 -240 0 1 {name=l44 lab=VDD}
+C {lab_pin.sym} 1220 -140 0 1 {name=l45 lab=VSS}
+C {lab_pin.sym} 1220 -60 0 1 {name=l46 lab=VSS}
+C {lab_pin.sym} 1220 -30 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 1140 -190 0 0 {name=l48 lab=Q}
+C {lab_pin.sym} 1280 -240 0 0 {name=l49 lab=GON}
+C {lab_pin.sym} 1180 -60 0 0 {name=l50 lab=GON}
+C {lab_pin.sym} 1220 -100 0 0 {name=l51 lab=SGDUMP}
+N 1140 -240 1180 -240 {lab=Q}
+N 1140 -240 1140 -190 {lab=Q}
+N 1140 -190 1140 -140 {lab=Q}
+N 1140 -140 1180 -140 {lab=Q}
+N 1220 -210 1220 -190 {lab=NGDUMP}
+N 1220 -190 1320 -190 {lab=NGDUMP}
+N 1320 -190 1320 -210 {lab=NGDUMP}
+N 1220 -190 1220 -170 {lab=NGDUMP}
+N 1220 -110 1220 -100 {lab=SGDUMP}
+N 1220 -100 1220 -90 {lab=SGDUMP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -170 0 0 {name=MPCGDUMP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -70 0 0 {name=MNCGDUMP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -170 0 0 {name=MPDGDUMP l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -70 0 0 {name=MNDGDUMP l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -200 0 1 {name=l52 lab=VDD}
+C {lab_pin.sym} 1420 -170 0 1 {name=l53 lab=VDD}
+C {lab_pin.sym} 1420 -70 0 1 {name=l54 lab=VSS}
+C {lab_pin.sym} 1420 -40 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 1520 -200 0 1 {name=l56 lab=VDD}
+C {lab_pin.sym} 1520 -170 0 1 {name=l57 lab=VDD}
+C {lab_pin.sym} 1520 -70 0 1 {name=l58 lab=VSS}
+C {lab_pin.sym} 1520 -40 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 1440 -120 0 1 {name=l60 lab=BGDUMP}
+C {lab_pin.sym} 1560 -120 0 1 {name=l61 lab=GDUMP}
+N 1320 -190 1340 -190 {lab=NGDUMP}
+N 1340 -190 1340 -150 {lab=NGDUMP}
+N 1340 -150 1340 -120 {lab=NGDUMP}
+N 1340 -120 1360 -120 {lab=NGDUMP}
+N 1360 -170 1380 -170 {lab=NGDUMP}
+N 1360 -170 1360 -120 {lab=NGDUMP}
+N 1360 -120 1360 -70 {lab=NGDUMP}
+N 1360 -70 1380 -70 {lab=NGDUMP}
+N 1420 -140 1420 -120 {lab=BGDUMP}
+N 1420 -120 1420 -100 {lab=BGDUMP}
+N 1420 -120 1440 -120 {lab=BGDUMP}
+N 1440 -120 1460 -120 {lab=BGDUMP}
+N 1460 -170 1480 -170 {lab=BGDUMP}
+N 1460 -170 1460 -120 {lab=BGDUMP}
+N 1460 -120 1460 -70 {lab=BGDUMP}
+N 1460 -70 1480 -70 {lab=BGDUMP}
+N 1520 -140 1520 -120 {lab=GDUMP}
+N 1520 -120 1520 -100 {lab=GDUMP}
+N 1520 -120 1560 -120 {lab=GDUMP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -150 0 0 {name=MSON l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 -150 0 1 {name=MSDUMP l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -150 0 1 {name=l62 lab=VSS}
+C {lab_pin.sym} 1840 -150 0 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 1640 -150 0 0 {name=l64 lab=GON}
+C {lab_pin.sym} 1920 -150 0 1 {name=l65 lab=GDUMP}
+N 1640 -150 1680 -150 {lab=GON}
+N 1880 -150 1920 -150 {lab=GDUMP}
+N 1720 -240 1720 -180 {lab=OUT}
+N 1840 -240 1840 -180 {lab=DUMP}
+N 1720 -120 1720 -90 {lab=COM}
+N 1720 -90 1780 -90 {lab=COM}
+N 1780 -90 1840 -90 {lab=COM}
+N 1840 -90 1840 -120 {lab=COM}
+N 1780 -90 1780 -40 {lab=COM}
+C {lab_pin.sym} 840 -150 0 0 {name=l66 lab=NGON}
+C {lab_pin.sym} 1340 -150 0 0 {name=l67 lab=NGDUMP}

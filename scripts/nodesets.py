@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+"""Nodesets of the analog core for the DC benches."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim"}
+
+# latch nets of the steering cells, as a share of their own rail for a switch line b
+LATCH_NETS = {
+    "steer_branch": {
+        "inb": "vddd*(1-{b})", "q": "vdd*{b}", "qb": "vdd*(1-{b})",
+        "gon": "vdd*{b}", "gdump": "vdd*(1-{b})", "sgon": "vdd*{b}", "sgdump": "vdd*(1-{b})",
+    },
+    "steer_leg": {
+        "inb": "vddd*(1-{b})", "q": "vdd*{b}", "qb": "vdd*(1-{b})",
+        "gon": "vdd*{b}", "gdump": "vdd*(1-{b})", "ngon": "vdd*{b}", "bgon": "vdd*(1-{b})",
+        "ngdump": "vdd*(1-{b})", "bgdump": "vdd*{b}", "sgon": "0", "sgdump": "0",
+    },
+}
+
+# cells whose inner nets are left free, because their layout view renames them
+FREE_CELLS = {"msb_array"}
+
+
+def read_subcircuits(paths):
+    cells = {}
+    for path in paths:
+        name = None
+        lines = pathlib.Path(path).read_text().splitlines()
+        joined = []
+        for line in lines:
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:]
+            else:
+                joined.append(line)
+        for line in joined:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                name = words[1].lower()
+                ports = [word.lower() for word in words[2:] if "=" not in word]
+                cells[name] = {"ports": ports, "instances": []}
+            elif keyword == ".ends":
+                name = None
+            elif name and keyword.startswith("x"):
+                nets = [word.lower() for word in words[1:] if "=" not in word]
+                cells[name]["instances"].append((keyword, nets[:-1], nets[-1]))
+    return cells
+
+
+def walk(cells, cell, prefix, bindings, found):
+    """Collect every inner net below cell as (hierarchical name, cell, net, bindings)."""
+    entry = cells[cell]
+    inner = set()
+    for instance, nets, model in entry["instances"]:
+        for net in nets:
+            if net not in entry["ports"] and net != "0":
+                inner.add(net)
+    for net in sorted(inner):
+        found.append((f"{prefix}.{net}", cell, net, bindings))
+    for instance, nets, model in entry["instances"]:
+        if model in DEVICES or model not in cells:
+            continue
+        child = cells[model]
+        if len(child["ports"]) != len(nets):
+            sys.exit(f"nodesets: {instance} in {cell} has {len(nets)} nets, {model} has {len(child['ports'])} ports")
+        names = {port: (f"{prefix}.{net}" if net in inner else bindings.get(net, net))
+                 for port, net in zip(child["ports"], nets)}
+        walk(cells, model, f"{prefix}.{instance}", names, found)
+
+
+def switch_parameter(line):
+    match = re.fullmatch(r"(?:.*\.)?([tb])(\d)", line)
+    if not match:
+        sys.exit(f"nodesets: switch line {line} is not one of T1..T7 or B0..B6")
+    return f"{match.group(1)}{match.group(2)}"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("top", help="subcircuit under the bench instance")
+    parser.add_argument("prefix", help="bench instance name, for example xdut")
+    parser.add_argument("output")
+    parser.add_argument("netlists", nargs="+")
+    args = parser.parse_args()
+
+    cells = read_subcircuits(args.netlists)
+    if args.top not in cells:
+        sys.exit(f"nodesets: no subcircuit {args.top} in the netlists")
+    found = []
+    walk(cells, args.top, args.prefix, {}, found)
+
+    # split the nets into latch, common-node and free ones
+    fixed, captured = [], []
+    for name, cell, net, bindings in found:
+        if cell in FREE_CELLS:
+            continue
+        if cell in LATCH_NETS and net in LATCH_NETS[cell]:
+            bit = switch_parameter(bindings["in"])
+            fixed.append((name, LATCH_NETS[cell][net].format(b=bit)))
+        else:
+            captured.append(name)
+
+    # a branch common node sits at the pin while it is on, or below its dump level
+    steered = {}
+    for name, cell, net, bindings in found:
+        if cell == "steer_branch" and net in LATCH_NETS[cell]:
+            steered[bindings["com"]] = switch_parameter(bindings["in"])
+
+    lines = [f"* Nodesets of {args.top} under {args.prefix}, written by scripts/nodesets.py",
+             "* Latch nets follow the switch-line parameters. Every other net takes the value",
+             "* that the start point of its pin end found, captured by the capture blocks.", ""]
+    lines.append(".param side=0")
+    for index, name in enumerate(captured):
+        lines.append(f".param low{index}=0 high{index}=0")
+    for name, expression in fixed:
+        lines.append(f".nodeset v({name})={{{expression}}}")
+    for index, name in enumerate(captured):
+        start = f"(1-side)*low{index}+side*high{index}"
+        if name in steered:
+            bit = steered[name]
+            lines.append(f".nodeset v({name})={{{bit}*min(pin,{start})+(1-{bit})*({start})}}")
+        else:
+            lines.append(f".nodeset v({name})={{{start}}}")
+    output = pathlib.Path(args.output)
+    output.write_text("\n".join(lines) + "\n")
+
+    # capture blocks, one for each pin end
+    for end in ("low", "high"):
+        capture = [f"* Capture of the {end} pin end's start point, written by scripts/nodesets.py", ".control"]
+        capture += [f"alterparam {end}{index}=$&v({name})" for index, name in enumerate(captured)]
+        capture += [".endc", ""]
+        output.with_name(f"{output.stem}_{end}.spice").write_text("\n".join(capture))
+    print(f"nodesets: {len(fixed)} latch and {len(captured)} captured nets into {output}")
+
+
+if __name__ == "__main__":
+    main()
