@@ -18,10 +18,12 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || (echo "no subcircuit $* in $@"; rm -f $@; exit 1)
 
-# rewrite the leaf-cell sheets from their descriptions in xschem/generate
-.PHONY: schematics
-schematics:
-	$(PYTHON) -m xschem.generate
+# type out the logic stimuli of the whole-IP benches (committed with their generator)
+.PHONY: stimuli
+stimuli:
+	$(PYTHON) benches/code_stimulus.py --codes 0,1023,512,511,1,0 --start-us 13 --window-us 5 --reset-us 12 --pin 0.8 --output benches/function_stimulus.spice
+	$(PYTHON) benches/code_stimulus.py --codes 1023,0,511,512,511 --start-us 14 --window-us 8 --reset-us 12 --output benches/settling_stimulus.spice
+	$(PYTHON) benches/code_stimulus.py --codes 1023,0 --start-us 13 --window-us 3 --reset-us 12 --pin 0.8 --output benches/supply_stimulus.spice
 
 logic: build/logic/emeladder_logic.spice
 
@@ -53,27 +55,37 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/emeladder.toml
 
-# recorded runs for the review's findings
+# recorded runs for the review's findings and the block benches, outside CI
 RECORD := $(PYTHON) scripts/record_run.py
-.PHONY: dr1 dr2 dr3 dr4 runs
-runs: dr1 dr2 dr3 dr4
+.PHONY: dr1 dr2 dr3 dr4 out_stage_dump bias_startup bias_kick runs
+runs: dr1 dr2 dr3 dr4 out_stage_dump bias_startup bias_kick
 
 dr1: netlists
-	$(RECORD) dr1_ladder runs/dr1_ladder.sp --corners tt,slow,slow_hot
+	$(RECORD) dr1_ladder dr1_ladder --corners tt,slow,slow_hot
 
 dr2: netlists
-	$(RECORD) dr2_opamp_offset runs/dr2_opamp_offset.sp --corners tt --mismatch --seed 1
+	$(RECORD) dr2_opamp_offset dr2_opamp_offset --corners tt --samples 2
 
 dr3: netlists
-	$(RECORD) dr3_unit_mismatch runs/dr3_unit_mismatch.sp --corners tt --mismatch --seed 1
+	$(RECORD) dr3_unit_mismatch dr3_unit_mismatch --corners tt --samples 2
 
 dr4: all
-	$(RECORD) dr4_pin_sweep runs/dr4_pin_sweep.sp --corners slow,slow_hot
+	$(RECORD) dr4_pin_sweep dr4_pin_sweep --corners slow,slow_hot
+
+out_stage_dump: netlists
+	$(RECORD) out_stage_dump out_stage_dump --corners tt,slow,slow_hot,fast
+
+bias_startup: netlists
+	$(RECORD) bias_startup bias_startup --corners tt,slow,slow_hot,fast
+
+bias_kick: netlists
+	$(RECORD) bias_kick bias_kick --corners tt,slow
 
 # whole IP at typical, code against current
 .PHONY: typical
 typical: all
-	$(PYTHON) scripts/run_deck.py benches/function.sp --corner tt | grep -E '^code|max_error_pct|iref_peak_v'
+	signoff sim signoff/emeladder.toml function --corner tt --out build/typical | grep -E 'function|code'
+	grep -E '^code|max_error_pct|iref_peak_v' build/typical/spec/function/tt/run.log
 
 # msb_array layout, drawn by Magic from the placement table
 .PHONY: layout

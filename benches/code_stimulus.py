@@ -36,7 +36,8 @@ def main():
     codes = [int(code) for code in args.codes.split(",")]
     start, window = args.start_us * 1e-6, args.window_us * 1e-6
     lines = [f"* logic stimulus, written by benches/code_stimulus.py --codes {args.codes} "
-             f"--start-us {args.start_us:g} --window-us {args.window_us:g} --reset-us {args.reset_us:g}",
+             f"--start-us {args.start_us:g} --window-us {args.window_us:g} --reset-us {args.reset_us:g}"
+             + (f" --pin {args.pin:g}" if args.pin is not None else ""),
              "* D changes at each window start, UPDATE rises 0.2 us later"]
 
     # write the code lines

@@ -43,8 +43,9 @@ let latch_errors = 0
 let rc_vds_min = 10
 let top_x_max = 0
 
-* end points first, then the MSB carries and the ladder top carries at thermometer 0 and 7
-compose codes values 0 1023 127 128 255 256 383 384 511 512 639 640 767 768 895 896 31 32 63 64 927 928 959 960
+* end points first, then the MSB carries, the ladder top carries at thermometer 0 and 7,
+* and the ladder bits
+compose codes values 0 1023 127 128 255 256 383 384 511 512 639 640 767 768 895 896 31 32 63 64 927 928 959 960 1 2 4 8 16
 foreach side 0 1
   let pin = 0.8 + $side * (supply - 1.6)
   echo "# code residual_from_code_x_100nA" > sweep_{$side}.txt

@@ -11,6 +11,7 @@ from emeladder import linearity  # noqa: E402
 
 MSB_CARRIES = [128, 256, 384, 512, 640, 768, 896]
 LADDER_CARRIES = [32, 64, 928, 960]
+LADDER_BITS = [1, 2, 4, 8, 16, 32, 64]
 
 # ngspice notes that mark an operating point found by a fallback
 FALLBACK_NOTES = ("Starting dynamic gmin stepping", "Starting true gmin stepping",
@@ -34,6 +35,7 @@ def main():
     fallbacks = count_fallbacks(log_path.read_text(errors="replace"))
 
     worst_dnl = None
+    worst_weight = 0.0
     zero_current = 0.0
     msb_mean = []
     for side, name in ((0, "low"), (1, "high")):
@@ -50,15 +52,24 @@ def main():
         if worst_dnl is None or abs(values[worst]) > abs(worst_dnl):
             worst_dnl = values[worst]
         zero_current = max(zero_current, abs(points[0]))
+
+        # each ladder bit alone against its weight in end-point LSB
+        step = linearity.lsb(points)
+        for bit in LADDER_BITS:
+            weight_error = (points[bit] - points[0]) / step - bit
+            print(f"dnl_post: pin {name}, ladder bit {bit}: {weight_error:+.4f} LSB")
+            worst_weight = max(worst_weight, abs(weight_error))
         mean = sum(values[carry] for carry in MSB_CARRIES) / len(MSB_CARRIES)
         msb_mean.append(mean)
         print(f"msb_carry_mean_{name}_lsb = {mean:+.4f}")
         print(f"lsb_{name}_na = {linearity.lsb(points) * 1e9:.4f}")
+        print(f"fs_current_{name}_ua = {points[1023] * 1e6:.4f}")
 
     # report the worst of both pin voltages
     print(f"fallbacks = {fallbacks}")
     print(f"carry_dnl_lsb = {abs(worst_dnl):.4f}")
     print(f"zero_current_na = {zero_current * 1e9:.3f}")
+    print(f"bit_weight_error_lsb = {worst_weight:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-* logic stimulus, written by benches/code_stimulus.py --codes 1023,0 --start-us 13 --window-us 3 --reset-us 12
+* logic stimulus, written by benches/code_stimulus.py --codes 1023,0 --start-us 13 --window-us 3 --reset-us 12 --pin 0.8
 * D changes at each window start, UPDATE rises 0.2 us later
 Vd0 d0_drive 0 PWL(0.0n 0 13000.0n 0 13001.0n {vddd} 16000.0n {vddd} 16001.0n 0)
 Rd0 d0_drive D0 1k

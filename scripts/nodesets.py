@@ -98,7 +98,8 @@ def main():
     # split the nets into latch, common-node and free ones
     fixed, captured = [], []
     for name, cell, net, bindings in found:
-        if cell in FREE_CELLS:
+        # bus nets can't be named in a vector, so they are left free
+        if cell in FREE_CELLS or "[" in net:
             continue
         if cell in LATCH_NETS and net in LATCH_NETS[cell]:
             bit = switch_parameter(bindings["in"])

@@ -1,1 +1,0 @@
-# Leaf-cell schematic generator
