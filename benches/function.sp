@@ -17,19 +17,19 @@ Xdut VDD VDDD 0 IREF IOUT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 UPDATE RST_N emeladder
 .save v(IOUT) v(load_drive) v(IREF)
 
 .control
-tran 10n 43u
+tran 10n 61u
 let ipin = (v(load_drive) - v(IOUT)) / 1k
 meas tran iref_peak max v(IREF) from=0 to=12u
 echo "iref_peak_v = $&iref_peak"
 
 * average the pin current at the end of each window
-compose codes values 0 1023 512 511 1 0
+compose codes values 0 1023 512 511 1 2 4 8 16 32 64 0
 let count = length(codes)
 let current = codes * 0
 let pin = codes * 0
 let k = 0
 while k < count
-  let t_from = 13u + k * 5u + 4.5u
+  let t_from = 13u + k * 4u + 3.5u
   let t_to = t_from + 0.5u
   let ia = -1
   let va = -1
@@ -56,5 +56,18 @@ echo "pin_min_v = $&pin_min"
 echo "pin_max_v = $&pin_max"
 let full_ua = current[1] * 1e6
 echo "fs_current_ua = $&full_ua"
+
+* ladder bit weights against the measured end-point LSB
+let lsb = (current[1] - current[0]) / 1023
+let weight_error = 0
+let k = 4
+while k < 11
+  let weight = codes[k] - (current[k] - current[0]) / lsb
+  if abs(weight) > weight_error
+    let weight_error = abs(weight)
+  end
+  let k = k + 1
+end
+echo "bit_weight_error_lsb = $&weight_error"
 .endc
 .end
