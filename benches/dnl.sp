@@ -53,7 +53,7 @@ foreach side 0 1
   while k < length(codes)
     let code = codes[k]
 
-    * set the switch lines, and the latch nodesets with them
+    * set the switch lines, and the latch nodesets with them (reset applies them)
     let therm = floor(code / 128)
     foreach t 1 2 3 4 5 6 7
       let level = therm ge $t
@@ -65,6 +65,7 @@ foreach side 0 1
     end
     alterparam pin=$&pin
     alterparam side=$side
+    reset
 
     * place the pin from the end points, which are placed twice
     if k < 2
@@ -76,8 +77,7 @@ foreach side 0 1
     end
     let pass = 0
     while pass < passes
-      alterparam drive=$&drive
-      reset
+      alter vload dc=$&drive
       echo "dnl: point side $side code $&code pass $&pass"
       op
       let residual_now = (v(load_drive) - v(IOUT)) / 1k - const.code * 100n

@@ -93,22 +93,38 @@ Port currents hide conduction
 Whole circuit and benches
 -------------------------
 
-Operating points of the whole core are slow and can be wrong
-   An operating point of the whole core takes about 2.5 s at tt with source
-   stepping and up to 20 s at slow, because plain Newton iteration from zero
-   never converges. Where ngspice falls back to gmin stepping it can land in a
-   state where NODE is not regulated (a code 0 current of 1.09 uA and a code
-   127 current 1.5 uA low were seen at tt). The dnl bench checks every point
-   for NODE within 1 mV of DUMPBUS and finds an unregulated point again by a
-   supply ramp (transient op). The power-up transients of the function bench
-   reach the regulated state. Whether the output stage has a second stable
-   state at power-up has not been analysed yet.
+Operating points of the core from zero
+   An operating point of the whole core took 5.5 s at tt from zero, always
+   through dynamic gmin stepping, and some points at slow failed in every
+   fallback. Trying the core with one part at a time held by nodesets in a
+   scratch copy showed the cause. With only the steering latches held, plain
+   Newton iteration still met a singular matrix at the ladder's inner nodes
+   and stepped for 8 s. With only the analog nets held it stepped for 10 s.
+   With both held it converged directly in 0.4 s. The core has about 6000
+   equations, most of them inside the PSP devices, so each stepped point is
+   slow. The DC benches now find one start point for each pin end from zero,
+   then start every other point from nodesets: the latch nets from the code
+   that the point sets, every other net from the start point of its pin end
+   (scripts/nodesets.py writes them from the netlists, the capture blocks
+   take the values). At tt, slow and slow_hot every point then converges
+   without a fallback, and the dnl bench counts any fallback it meets.
 
-Operating points that fail at slow
-   At slow the dnl bench's operating points take up to 20 s each and some
-   fail in every fallback, so its run exceeds the 30 minutes that signoff
-   allows. One operating point of mismatch sample 19 at tt fails the same
-   way. Both stay open until the core converges from zero.
+Common nodes at the pin's high end
+   The first nodesets put an on branch's COM net at the pin voltage. With the
+   pin at VDD - 0.8 V the switch works as a cascode and COM sits at its dump
+   level near 2.2 V instead, so each point with an MSB on stepped again. The
+   nodeset of an on branch's COM is the lower of the pin voltage and the
+   captured dump level.
+
+Bus nets cannot be nodeset
+   A net named with a bus index (RC[0]) reads as an indexed vector in the
+   control language, so its capture line failed and voided the run. Such nets
+   are left free.
+
+Reset dominates a DC point
+   After the nodesets, a point took 1.1 s to reset and 0.5 s to solve. The
+   pin's load source is now moved with alter, which needs no reset, so only a
+   new code resets the circuit.
 
 DC sweeps through codes do not work
    A DC sweep that steps the switch lines along the code path needs gmin or

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design started, by reading it and by hand
 calculation against the specification and the locked limits. Each finding
 below has a failing case, a fix that the design now carries, and the test or
-run that covers it. A second reading of the plan added the two cases at the
-end of the table (R1 and R2).
+run that covers it. A second reading of the plan added two cases (R1 and R2).
+The first transistor circuit was then read the same way, with a DC sweep of
+every code outside CI, and the headroom section of the plan was changed
+(DR10 to DR14).
 
 .. list-table::
    :header-rows: 1
@@ -93,3 +95,53 @@ end of the table (R1 and R2).
        and the mirrors are sized for it.
      - The project's rows zero_code_current and zero_code_current_mismatch,
        at most 50 nA at every corner and in 40 mismatch runs.
+   * - DR10
+     - With a cascode in the ladder feed the path needs 0.92 V at slow_hot
+       against 0.8 V at the pin, so DUMPBUS was set high and M_rc starved.
+     - serious
+     - The ladder feed is the eighth branch without its cascode (a dummy
+       keeps the array regular), and its unit drains are TOP. DUMPBUS is
+       XR + 12.8 uA x R, so TOP sits at the branches' unit drains.
+     - The dnl bench prints M_rc's drain-source voltage (rc_vds_min_v) and
+       TOP - X (top_minus_x_mv) at the pin's low end at every corner, and
+       carry_dnl, ladder_bit_weights and phase_margin at slow_hot.
+   * - DR11
+     - A holder made of an absolute rppd drop and a plain follower spans
+       0.49 V to 0.66 V and moves 33 mV to 44 mV with the dumped current.
+     - moderate
+     - A small loop sets DUMPBUS from the reference leg's unit drain XR plus
+       a replica of the ladder drop, and holds it within 5 mV over the
+       dumped current.
+     - ``make out_stage_dump`` (v(DUMP) at 0.1 uA and 12.8 uA, at tt, slow,
+       slow_hot and fast), and top_minus_x_mv in the dnl bench.
+   * - DR12
+     - The output follows VBN back after a full-scale step with a time
+       constant near 1 us, and the settling and function benches read inside
+       that tail (4.7 LSB low at typical).
+     - serious
+     - Lower impedance and less charge on the bias lines (bias_mirror). The
+       settling bench takes each final value 7 us to 8 us after its edge and
+       also times the steps 511 to 512 and back; the function bench reads
+       each code 3.3 us to 3.8 us after its UPDATE edge.
+     - settling at slow, the project's row carry_settling at every corner,
+       ``make bias_kick``, and fs_current_ua of the function bench beside
+       fs_current_low_ua of the dnl bench.
+   * - DR13
+     - Every MSB carry at slow_hot reads +0.24 LSB to +0.25 LSB, a gain error
+       of the ladder path against a thermometer branch.
+     - moderate
+     - Removed with DR10 and DR11: TOP sits at X, so the uncascoded feed
+       carries the branch current.
+     - The dnl bench prints the mean of the seven MSB carries at each pin end
+       (msb_carry_mean_low_lsb, msb_carry_mean_high_lsb) beside the worst.
+   * - DR14
+     - A DC point that falls back to a transient operating point can read
+       an earlier code while NODE is regulated, because the latches keep
+       their old state.
+     - serious
+     - Every DC point starts from nodesets: the latch nets from the code, the
+       other nets from the start point of its pin end. Each point's latches
+       are checked against their switch lines and the run fails on any
+       mismatch.
+     - The dnl bench prints latch_errors and fallbacks at every corner and
+       sample; carry_dnl at slow gives a value.
