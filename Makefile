@@ -81,6 +81,23 @@ bias_startup: netlists
 bias_kick: netlists
 	$(RECORD) bias_kick bias_kick --corners tt,slow
 
+# each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := slow,fast_low,ss_bcs,ff_wcs
+.PHONY: crossings
+crossings: all
+	$(RECORD) crossings_ladder dr1_ladder --corners $(CROSSINGS)
+	$(RECORD) crossings_out_stage out_stage_dump --corners $(CROSSINGS)
+	$(RECORD) crossings_bias_startup bias_startup --corners $(CROSSINGS)
+	$(RECORD) crossings_bias_kick bias_kick --corners $(CROSSINGS)
+	$(RECORD) crossings_array array --corners $(CROSSINGS)
+	$(RECORD) crossings_stability stability --corners $(CROSSINGS)
+	$(RECORD) crossings_dnl dnl --corners $(CROSSINGS) --samples 0
+
+# carry DNL over 200 mismatch seeds at typical, for the tail
+.PHONY: carry_tail
+carry_tail: all
+	$(PYTHON) scripts/record_run.py carry_tail dnl --config signoff/emeladder.toml --corners tt --samples 200 --jobs 8
+
 # whole IP at typical, code against current
 .PHONY: typical
 typical: all
@@ -88,10 +105,16 @@ typical: all
 	grep -E '^code|max_error_pct|iref_peak_v' build/typical/spec/function/tt/run.log
 
 # msb_array layout, drawn by Magic from the placement table
+PYTHON_EXE ?= $(PYTHON)
 .PHONY: layout
-layout: build/layout/msb_array.gds
+layout: build/layout/msb_array.gds build/layout/msb_array_rules.log
 
 build/layout/msb_array.gds: layout/msb_array.tcl layout/placement.csv layout/extblock.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/msb_array.tcl > build/layout/magic.log 2>&1 || (tail build/layout/magic.log; exit 1)
 	$(PYTHON_EXE) layout/extblock.py build/layout/msb_array_magic.gds $@
+
+# latch-up tie distance and wide-line spacing, measured apart from the kit's deck
+build/layout/msb_array_rules.log: build/layout/msb_array.gds scripts/layout_rules.py
+	$(PYTHON) scripts/layout_rules.py $< > $@.part || (cat $@.part; exit 1)
+	mv $@.part $@

@@ -2,6 +2,7 @@
 """Run a bench of runs/runs.toml through signoff sim and record what it printed under doc/runs/."""
 
 import argparse
+import csv
 import pathlib
 import subprocess
 import sys
@@ -16,6 +17,26 @@ def commit():
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     return head + (" with uncommitted changes" if dirty else "")
+
+
+def sample_tails(folder):
+    """Median, 95th percentile and worst of every row over its mismatch samples."""
+    path = folder / "spec" / "values.csv"
+    if not path.exists():
+        return []
+    values = {}
+    with open(path, newline="") as handle:
+        for entry in csv.DictReader(handle):
+            if "sample" in entry["where"]:
+                values.setdefault((entry["row"], entry["unit"]), []).append(float(entry["value"]))
+    lines = []
+    for (row, unit), numbers in sorted(values.items()):
+        numbers.sort()
+        median = numbers[len(numbers) // 2]
+        p95 = numbers[min(len(numbers) - 1, round(0.95 * (len(numbers) - 1)))]
+        lines.append(f"{row}: {len(numbers)} samples, median {median:g} {unit}, "
+                     f"95th percentile {p95:g} {unit}, worst {numbers[-1]:g} {unit}")
+    return lines
 
 
 def main():
@@ -46,6 +67,11 @@ def main():
               f"Commit: {commit()}", "", f"Result: {status}.", "", "::", ""]
     record += [f"   {line}" for line in printed + result.stderr.strip().splitlines()[-5:]]
     record.append("")
+    tails = sample_tails(ROOT / "build" / "runs" / args.name)
+    if tails:
+        record += ["Over the mismatch samples:", ""] + [f"- {line}" for line in tails] + [""]
+        for line in tails:
+            print(f"  {line}")
     out = ROOT / "doc" / "runs" / f"{args.name}.rst"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(record))
