@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all netlists logic nodesets test clean
-all: netlists logic nodesets
+all: netlists logic nodesets layout
 
 netlists: $(NETLISTS)
 
@@ -53,6 +53,7 @@ clean:
 # the project's tests: pytest, then the whole sign-off
 test: all
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/msb_array.toml
 	signoff run signoff/emeladder.toml
 
 # recorded runs for the review's findings and the block benches, outside CI

@@ -28,22 +28,12 @@ Xleg6 VDD VDDD VSS B6 L6 NODE DUMPBUS steer_leg
 
 * regulated cascode
 Xamp VDD VSS VBP DUMPBUS NODE OPOUT opamp
-Xout VDD VSS VBP VBN GATE NODE DUMPBUS IOUT out_stage
+Xout VDD VSS VBP VBN XR GATE NODE DUMPBUS IOUT out_stage
 
-* estimated wire loads
-* The bias lines and COM nets run across the 16 x 16 array (about 150 um), NODE and
-* DUMPBUS across seven leg switches and the op-amp inputs, IOUT to all seven branch switches.
-Cw_vbn VBN VSS 150f
-Cw_vbc VBC VSS 150f
+* estimated wire loads between the blocks
+* NODE and DUMPBUS run across seven leg switches and the op-amp inputs, IOUT to all
+* seven branch switches. The array's own wiring comes from its extracted layout.
 Cw_vbp VBP VSS 100f
-Cw_com1 COM1 VSS 60f
-Cw_com2 COM2 VSS 60f
-Cw_com3 COM3 VSS 60f
-Cw_com4 COM4 VSS 60f
-Cw_com5 COM5 VSS 60f
-Cw_com6 COM6 VSS 60f
-Cw_com7 COM7 VSS 60f
-Cw_feed FEED VSS 60f
 Cw_node NODE VSS 100f
 Cw_dump DUMPBUS VSS 100f
 Cw_iout IOUT VSS 150f

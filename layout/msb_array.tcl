@@ -1,0 +1,282 @@
+# msb_array layout
+
+set table layout/placement.csv
+set gds build/layout/msb_array_magic.gds
+
+# Paint one rectangle, corners in um
+proc rect {layer x1 y1 x2 y2} {
+    set left [expr {min($x1, $x2)}]; set right [expr {max($x1, $x2)}]
+    set bottom [expr {min($y1, $y2)}]; set top [expr {max($y1, $y2)}]
+    box values [format %.3fum $left] [format %.3fum $bottom] [format %.3fum $right] [format %.3fum $top]
+    paint $layer
+}
+
+# Paint one cut of a via, centred on a point
+proc cut {layer x y} {
+    rect $layer [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Draw a vertical or horizontal wire 0.36 um wide between two points
+proc wire {layer x1 y1 x2 y2} {
+    set half 0.18
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $half}] [expr {$x1 + $half}] [expr {max($y1, $y2) + $half}]
+    } else {
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
+    }
+}
+
+# Label a port on metal
+proc pin {name layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name center $layer
+    port make
+}
+
+# Generate one kit device and keep it under a fixed name
+proc device {name generator args} {
+    load scratch -force
+    box 0 0 0 0
+    magic::gencell $generator inst {*}$args
+    set def [lindex [cellname list children scratch] 0]
+    cellname rename $def $name
+    load $name
+    select top cell
+    set bounds [box values]
+    return [list [string map {um {}} [lindex $bounds 0]] [string map {um {}} [lindex $bounds 1]] \
+                 [string map {um {}} [lindex $bounds 2]] [string map {um {}} [lindex $bounds 3]]]
+}
+
+# Place a device with its origin on a point
+proc place {def bounds name x y orient} {
+    lassign $bounds x1 y1 x2 y2
+    switch $orient {
+        N   { set left [expr {$x + $x1}]; set bottom [expr {$y + $y1}]; set flag {} }
+        MX  { set left [expr {$x + $x1}]; set bottom [expr {$y - $y2}]; set flag v }
+        R90 { set left [expr {$x - $y2}]; set bottom [expr {$y + $x1}]; set flag 90 }
+    }
+    box values [format %.3fum $left] [format %.3fum $bottom] [format %.3fum $left] [format %.3fum $bottom]
+    if {$flag eq {}} { getcell $def } else { getcell $def $flag }
+    identify $name
+}
+
+# Make the three devices. The units get no vias from the generator, because each row needs its own.
+set unit_bounds [device msb_unit sg13g2::sg13_hv_nmos w 5 l 8 nf 1 m 1 topc 0 botc 1 \
+    viasrc 0 viadrn 0 viagate 0 doports 0]
+set cascode_bounds [device msb_cascode sg13g2::sg13_hv_nmos w 10 l 1 nf 16 m 1 topc 1 botc 0 \
+    viasrc 0 viadrn 0 viagate 0 doports 0]
+set resistor_bounds [device msb_rppd sg13g2::rppd w 2 l 231.2 m 1 bar 0 guard 0 doports 0]
+
+load msb_array -force
+cellname delete scratch
+
+# Read the placement table
+set units {}
+set cascodes {}
+set resistors {}
+set handle [open $table]
+gets $handle
+while {[gets $handle line] >= 0} {
+    if {$line eq {}} continue
+    lassign [split $line ,] name kind branch x y orient
+    switch $kind {
+        unit     { lappend units [list $name $branch $x $y $orient] }
+        cascode  { lappend cascodes [list $name $branch $x $y $orient] }
+        resistor { lappend resistors [list $name $branch $x $y $orient] }
+        default  { error "unknown kind $kind in $table" }
+    }
+}
+close $handle
+
+# Find the grid's rows and columns
+set row_ys [lsort -real -unique [lmap unit $units {lindex $unit 3}]]
+set column_xs [lsort -real -unique [lmap unit $units {lindex $unit 2}]]
+set pitch [expr {[lindex $column_xs 1] - [lindex $column_xs 0]}]
+set left [expr {[lindex $column_xs 0] - $pitch / 2}]
+set right [expr {[lindex $column_xs end] + $pitch / 2}]
+set bottom_tap [expr {[lindex $row_ys 0] - 4.0}]
+set top_tap [expr {[lindex $row_ys end] + 4.6}]
+
+# Find the tracks of each channel. A drain channel holds X1 to X8, a source channel S1 to S8 and VBN.
+proc channel_mid {row_ys y toward} {
+    set index [lsearch -real -exact $row_ys $y]
+    set other [lindex $row_ys [expr {$index + $toward}]]
+    return [expr {($y + $other) / 2.0}]
+}
+proc drain_track {mid branch} { return [expr {$mid + 0.8 * ($branch - 4.5)}] }
+proc source_track {mid branch} { return [expr {$mid + 0.8 * ($branch - 5)}] }
+set drain_mids {}
+set source_mids {}
+
+# Place the unit sinks and wire each to its tracks
+foreach unit $units {
+    lassign $unit name branch x y orient
+    place msb_unit $unit_bounds $name $x $y $orient
+    set side [expr {$orient eq "N" ? 1 : -1}]
+
+    # Tie a dummy's gate, source and drain to the substrate tap on its left
+    if {$branch == 0} {
+        rect metal1 [expr {$x - 4.32}] [expr {$y + $side * -2.705}] [expr {$x + 4.32}] [expr {$y + $side * -2.545}]
+        rect metal1 [expr {$x - 4.32}] [expr {$y + $side * -2.705}] [expr {$x - 4.06}] [expr {$y + $side * -2.335}]
+        rect metal1 [expr {$x + 4.06}] [expr {$y + $side * -2.705}] [expr {$x + 4.32}] [expr {$y + $side * -2.335}]
+        rect metal1 [expr {$x - 5.5}] [expr {$y + $side * -1.0}] [expr {$x - 4.06}] [expr {$y + $side * -0.6}]
+        continue
+    }
+
+    set drain_mid [channel_mid $row_ys $y $side]
+    set source_mid [channel_mid $row_ys $y [expr {-$side}]]
+    lappend drain_mids $drain_mid
+    lappend source_mids $source_mid
+    set drain_track_y [drain_track $drain_mid $branch]
+    set source_track_y [source_track $source_mid $branch]
+    set gate_track_y [source_track $source_mid 9]
+
+    # Drop vias on drain, source and gate
+    set drain_via_y [expr {$y + $side * 2.2}]
+    set source_via_y [expr {$y - $side * 2.0}]
+    set gate_via_y [expr {$y - $side * 2.625}]
+    cut via1 [expr {$x + 4.19}] $drain_via_y
+    cut via1 [expr {$x - 4.19}] $source_via_y
+    cut via1 $x $gate_via_y
+    rect metal1 [expr {$x - 0.2}] [expr {$gate_via_y - 0.15}] [expr {$x + 0.2}] [expr {$gate_via_y + 0.15}]
+
+    # Run stubs to the tracks. The two rows of a channel use offset stubs, so that they never meet.
+    if {$orient eq "N"} {
+        set drain_stub_x [expr {$x + 4.19}]; set source_stub_x [expr {$x - 4.19}]; set gate_stub_x $x
+    } else {
+        set drain_stub_x [expr {$x + 2.69}]; set source_stub_x [expr {$x - 2.69}]; set gate_stub_x [expr {$x + 1.5}]
+        wire metal2 [expr {$x + 4.19}] $drain_via_y $drain_stub_x $drain_via_y
+        wire metal2 [expr {$x - 4.19}] $source_via_y $source_stub_x $source_via_y
+        wire metal2 $x $gate_via_y $gate_stub_x $gate_via_y
+    }
+    wire metal2 $drain_stub_x $drain_via_y $drain_stub_x $drain_track_y
+    wire metal2 $source_stub_x $source_via_y $source_stub_x $source_track_y
+    wire metal2 $gate_stub_x $gate_via_y $gate_stub_x $gate_track_y
+    cut via2 $drain_stub_x $drain_track_y
+    cut via2 $source_stub_x $source_track_y
+    cut via2 $gate_stub_x $gate_track_y
+}
+set drain_mids [lsort -real -unique $drain_mids]
+set source_mids [lsort -real -unique $source_mids]
+
+# Draw third-metal tracks across the grid
+foreach mid $drain_mids {
+    for {set branch 1} {$branch <= 8} {incr branch} {
+        wire metal3 [expr {$left + 1}] [drain_track $mid $branch] [expr {$right - 1}] [drain_track $mid $branch]
+    }
+}
+foreach mid $source_mids {
+    for {set branch 1} {$branch <= 9} {incr branch} {
+        wire metal3 [expr {$left + 1}] [source_track $mid $branch] [expr {$right - 1}] [source_track $mid $branch]
+    }
+}
+
+# Draw substrate taps, a column left of every unit column and a strip below and above the grid
+proc tap {x1 y1 x2 y2} {
+    rect hvpsubdiff $x1 $y1 $x2 $y2
+    rect hvpsubdiffcont [expr {$x1 + 0.22}] [expr {$y1 + 0.22}] [expr {$x2 - 0.22}] [expr {$y2 - 0.22}]
+    if {$x2 - $x1 > $y2 - $y1} {
+        set mid [expr {($y1 + $y2) / 2}]
+        rect metal1 $x1 [expr {$mid - 0.15}] $x2 [expr {$mid + 0.15}]
+    } else {
+        set mid [expr {($x1 + $x2) / 2}]
+        rect metal1 [expr {$mid - 0.15}] $y1 [expr {$mid + 0.15}] $y2
+    }
+}
+foreach x [concat [lmap column $column_xs {expr {$column - $pitch / 2}}] [list $right]] {
+    tap [expr {$x - 0.3}] [expr {$bottom_tap - 0.3}] [expr {$x + 0.3}] [expr {$top_tap + 0.3}]
+}
+tap [expr {$left - 0.3}] [expr {$bottom_tap - 0.3}] [expr {$right + 0.3}] [expr {$bottom_tap + 0.3}]
+tap [expr {$left - 0.3}] [expr {$top_tap - 0.3}] [expr {$right + 0.3}] [expr {$top_tap + 0.3}]
+
+# Place the cascodes, sources and drains on second-metal straps, gates on a first-metal strip
+set strip_xs {}
+for {set index 0} {$index <= 16} {incr index} { lappend strip_xs [expr {-11.04 + 1.38 * $index}] }
+set top_edge 0
+foreach cascode $cascodes {
+    lassign $cascode name branch x y orient
+    place msb_cascode $cascode_bounds $name $x $y $orient
+    set top_edge [expr {max($top_edge, $y + 8.0)}]
+    wire metal2 [expr {$x - 11.04}] [expr {$y - 2.5}] [expr {$x + 11.04}] [expr {$y - 2.5}]
+    wire metal2 [expr {$x - 9.66}] [expr {$y + 2.5}] [expr {$x + 9.66}] [expr {$y + 2.5}]
+    foreach strip $strip_xs index [lsearch -all $strip_xs *] {
+        cut via1 [expr {$x + $strip}] [expr {$y + ($index % 2 ? 2.5 : -2.5)}]
+    }
+    rect metal1 [expr {$x - 10.83}] [expr {$y + 5.045}] [expr {$x + 10.83}] [expr {$y + 5.345}]
+    set spine($branch,top) [expr {$y - 2.5}]
+    set spine($branch,x) [expr {$x + 0.69}]
+    set cascode_y $y
+    if {$branch < 8} {
+        wire metal2 [expr {$x + 2.07}] [expr {$y + 2.5}] [expr {$x + 2.07}] [expr {$y + 7.5}]
+        pin T$branch metal2 [expr {$x + 1.89}] [expr {$y + 7.0}] [expr {$x + 2.25}] [expr {$y + 7.68}]
+        cut via2 [expr {$x + 0.69}] [expr {$y - 2.5}]
+        cut via3 [expr {$x + 0.69}] [expr {$y - 2.5}]
+        rect metal3 [expr {$x + 0.39}] [expr {$y - 2.8}] [expr {$x + 0.99}] [expr {$y - 2.2}]
+        lappend gate_xs [expr {$x - 10.83}] [expr {$x + 10.83}]
+    } else {
+        # Tie the dummy cascode to the tap strip below it
+        rect metal1 [expr {$x + 12.23}] [expr {$top_tap - 0.15}] [expr {$x + 12.53}] [expr {$y + 5.345}]
+        rect metal1 [expr {$x + 10.83}] [expr {$y + 5.045}] [expr {$x + 12.53}] [expr {$y + 5.345}]
+        wire metal2 [expr {$x + 11.04}] [expr {$y - 2.5}] [expr {$x + 12.38}] [expr {$y - 2.5}]
+        wire metal2 [expr {$x + 9.66}] [expr {$y + 2.5}] [expr {$x + 12.38}] [expr {$y + 2.5}]
+        cut via1 [expr {$x + 12.38}] [expr {$y - 2.5}]
+        cut via1 [expr {$x + 12.38}] [expr {$y + 2.5}]
+        set spine(8,top) [expr {$y + 7.68}]
+    }
+}
+
+# Join the working cascodes' gates as VBC
+set gate_xs [lsort -real $gate_xs]
+rect metal1 [lindex $gate_xs 0] [expr {$cascode_y + 5.045}] [lindex $gate_xs end] [expr {$cascode_y + 5.345}]
+pin VBC metal1 [lindex $gate_xs 0] [expr {$cascode_y + 5.045}] [expr {[lindex $gate_xs 0] + 0.5}] [expr {$cascode_y + 5.345}]
+
+# Place the resistor row, left ends to the branch sources, right ends to a VSS bar
+set lowest(0) 1e9
+foreach resistor $resistors {
+    lassign $resistor name branch x y orient
+    place msb_rppd $resistor_bounds $name $x $y $orient
+    set head [expr {$x - 115.84}]
+    set tail [expr {$x + 115.84}]
+    lappend heads $head $y
+    set bar_x $tail
+    if {$branch == 0} {
+        cut via2 $head $y
+        cut via2 $tail $y
+        wire metal3 $head $y $tail $y
+        continue
+    }
+    set source_x($branch) [expr {$spine($branch,x) + 6.0}]
+    cut via2 $head $y
+    wire metal3 $head $y $source_x($branch) $y
+    cut via3 $source_x($branch) $y
+    if {![info exists lowest($branch)] || $y < $lowest($branch)} { set lowest($branch) $y }
+}
+set resistor_ys [lsort -real [lmap resistor $resistors {lindex $resistor 3}]]
+rect metal2 [expr {$bar_x - 0.185}] [expr {[lindex $resistor_ys 0] - 0.93}] [expr {$bar_x + 0.185}] [expr {$bottom_tap + 0.18}]
+rect metal1 $right [expr {$bottom_tap - 0.15}] [expr {$bar_x + 0.185}] [expr {$bottom_tap + 0.15}]
+cut via1 $bar_x $bottom_tap
+pin VSS metal1 [expr {$left - 0.3}] [expr {$bottom_tap - 0.15}] [expr {$left + 0.3}] [expr {$bottom_tap + 0.15}]
+
+# Join each net's tracks with a fourth-metal spine
+set first_drain [drain_track [lindex $drain_mids 0] 1]
+set last_source [source_track [lindex $source_mids end] 9]
+for {set branch 1} {$branch <= 8} {incr branch} {
+    wire metal4 $spine($branch,x) [expr {$first_drain - 0.5}] $spine($branch,x) $spine($branch,top)
+    foreach mid $drain_mids { cut via3 $spine($branch,x) [drain_track $mid $branch] }
+    wire metal4 $source_x($branch) $lowest($branch) $source_x($branch) $last_source
+    foreach mid $source_mids { cut via3 $source_x($branch) [source_track $mid $branch] }
+}
+pin LF metal4 [expr {$spine(8,x) - 0.18}] [expr {$spine(8,top) - 0.68}] [expr {$spine(8,x) + 0.18}] [expr {$spine(8,top) + 0.18}]
+
+set bias_x [expr {$source_x(4) + 9.06}]
+set floor [expr {[lindex $resistor_ys 0] - 2.5}]
+wire metal4 $bias_x $floor $bias_x $last_source
+foreach mid $source_mids { cut via3 $bias_x [source_track $mid 9] }
+pin VBN metal4 [expr {$bias_x - 0.18}] [expr {$floor - 0.18}] [expr {$bias_x + 0.18}] [expr {$floor + 0.5}]
+
+# Write the layout
+select top cell
+puts "msb_array bounds [box values]"
+file mkdir [file dirname $gds]
+gds write $gds
+quit -noprompt
