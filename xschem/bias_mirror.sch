@@ -4,66 +4,131 @@ K {}
 V {}
 S {}
 E {}
-T {Written by python3 -m xschem.generate (make schematics) from xschem/generate/bias_mirror.py. Edit that file, not this sheet.} -400 -260 0 0 0.2 0.2 {}
-T {Bias mirror} -400 -220 0 0 0.5 0.5 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=IREF}
-C {opin.sym} -400 120 0 0 {name=p4 lab=VBN}
-C {opin.sym} -400 160 0 0 {name=p5 lab=VBC}
-C {opin.sym} -400 200 0 0 {name=p6 lab=VBP}
-C {opin.sym} -400 240 0 0 {name=p7 lab=XR}
-T {reference leg, 25 units for 10 uA} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RSH w=1e-6 l=85.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -30 0 1 {name=p8 lab=IREF}
-C {lab_pin.sym} 0 30 0 1 {name=p9 lab=VBN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=MCR l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 130 0 1 {name=p10 lab=VBN}
-C {lab_pin.sym} -20 160 0 0 {name=p11 lab=IREF}
-C {lab_pin.sym} 20 190 0 1 {name=p12 lab=XR}
-C {lab_pin.sym} 20 160 0 1 {name=p13 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 320 0 0 {name=MR[24:0] l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 1 {name=p14 lab=XR}
-C {lab_pin.sym} -20 320 0 0 {name=p15 lab=VBN}
-C {lab_pin.sym} 20 350 0 1 {name=p16 lab=SR}
-C {lab_pin.sym} 20 320 0 1 {name=p17 lab=VSS}
-C {sg13g2_pr/rppd.sym} 350 0 0 0 {name=RR1 w=2e-6 l=296.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 350 -30 0 1 {name=p18 lab=SR}
-C {lab_pin.sym} 350 30 0 1 {name=p19 lab=VSS}
-C {sg13g2_pr/rppd.sym} 350 160 0 0 {name=RR2 w=2e-6 l=296.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 350 130 0 1 {name=p20 lab=SR}
-C {lab_pin.sym} 350 190 0 1 {name=p21 lab=VSS}
-T {RSH: puts the cascode gate 0.22 V above VBN, so the unit drains sit near 0.43 V} 0 380 0 0 0.2 0.2 {}
-T {MCR: branch cascode density at 10 uA} 0 410 0 0 0.2 0.2 {}
-T {MCR: gate from IREF, not VDD, so the leg conducts while VDD ramps} 0 440 0 0 0.2 0.2 {}
-T {RR1: 32/25 of a branch resistor, so geometry sets 12.8 uA / 10 uA} 350 470 0 0 0.2 0.2 {}
-T {VBP leg, replica of the reference leg} 0 580 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 660 0 0 {name=MPD[3:0] l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=p22 lab=VDD}
-C {lab_pin.sym} -20 660 0 0 {name=p23 lab=VBP}
-C {lab_pin.sym} 20 690 0 1 {name=p24 lab=VBP}
-C {lab_pin.sym} 20 660 0 1 {name=p25 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 820 0 0 {name=MCP l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 790 0 1 {name=p26 lab=VBP}
-C {lab_pin.sym} -20 820 0 0 {name=p27 lab=IREF}
-C {lab_pin.sym} 20 850 0 1 {name=p28 lab=XP}
-C {lab_pin.sym} 20 820 0 1 {name=p29 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 980 0 0 {name=MP[24:0] l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 950 0 1 {name=p30 lab=XP}
-C {lab_pin.sym} -20 980 0 0 {name=p31 lab=VBN}
-C {lab_pin.sym} 20 1010 0 1 {name=p32 lab=SP}
-C {lab_pin.sym} 20 980 0 1 {name=p33 lab=VSS}
-C {sg13g2_pr/rppd.sym} 350 660 0 0 {name=RP1 w=2e-6 l=296.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 350 630 0 1 {name=p34 lab=SP}
-C {lab_pin.sym} 350 690 0 1 {name=p35 lab=VSS}
-C {sg13g2_pr/rppd.sym} 350 820 0 0 {name=RP2 w=2e-6 l=296.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 350 790 0 1 {name=p36 lab=SP}
-C {lab_pin.sym} 350 850 0 1 {name=p37 lab=VSS}
-T {MPD[3:0]: four diode units at 2.5 uA each. 2.5 uA alone would need 6.25 units.} 0 1040 0 0 0.2 0.2 {}
-T {VBC} 0 1150 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 1230 0 0 {name=RBC w=1e-6 l=194.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1200 0 1 {name=p38 lab=IREF}
-C {lab_pin.sym} 0 1260 0 1 {name=p39 lab=VBC}
-T {VBC is the reference cascode gate, so it comes up with IREF before VDD} 0 1290 0 0 0.2 0.2 {}
-T {and the branch unit drains sit at XR. The resistor carries no DC current} 0 1320 0 0 0.2 0.2 {}
-T {and keeps branch kickback off the IREF pin.} 0 1350 0 0 0.2 0.2 {}
+T {Bias mirror} -400 -660 0 0 0.5 0.5 {}
+C {iopin.sym} -400 -560 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -530 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -500 0 0 {name=p3 lab=IREF}
+C {opin.sym} -380 -470 0 0 {name=p4 lab=VBN}
+C {opin.sym} -380 -440 0 0 {name=p5 lab=VBC}
+C {opin.sym} -380 -410 0 0 {name=p6 lab=VBP}
+C {opin.sym} -380 -380 0 0 {name=p7 lab=XR}
+
+T {reference leg, 10 uA} -60 -480 0 0 0.3 0.3 {}
+N 20 -370 20 -330 {lab=IREF}
+N -100 -370 20 -370 {lab=IREF}
+N -100 -370 -100 -200 {lab=IREF}
+N -100 -200 -20 -200 {lab=IREF}
+C {lab_pin.sym} -100 -370 0 0 {name=p8 lab=IREF}
+C {sg13g2_pr/rppd.sym} 20 -300 0 0 {name=RSH w=1e-6 l=85.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 20 -270 20 -250 {lab=VBN}
+N 20 -250 20 -230 {lab=VBN}
+N -60 -250 20 -250 {lab=VBN}
+N -60 -250 -60 -80 {lab=VBN}
+N -60 -80 -20 -80 {lab=VBN}
+C {lab_pin.sym} -60 -160 0 0 {name=p9 lab=VBN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MCR l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -200 0 1 {name=p10 lab=VSS}
+N 20 -170 20 -140 {lab=XR}
+N 20 -140 20 -110 {lab=XR}
+C {lab_pin.sym} 20 -140 0 1 {name=p11 lab=XR}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=MR[24:0] l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -80 0 1 {name=p12 lab=VSS}
+N 20 -50 20 -30 {lab=SR}
+N 20 -30 20 -10 {lab=SR}
+N 20 -30 100 -30 {lab=SR}
+N 100 -30 100 -10 {lab=SR}
+C {lab_pin.sym} 60 -30 3 0 {name=p13 lab=SR}
+C {sg13g2_pr/rppd.sym} 20 20 0 0 {name=RR1 w=2e-6 l=296.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 20 0 0 {name=RR2 w=2e-6 l=296.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 50 0 1 {name=p14 lab=VSS}
+C {lab_pin.sym} 100 50 0 1 {name=p15 lab=VSS}
+T {0.22 V lift: unit drains near 0.43 V} 40 -320 0 0 0.2 0.2 {}
+T {branch cascode density at 10 uA} 40 -240 0 0 0.2 0.2 {}
+T {gate from IREF, so the leg} 40 -215 0 0 0.2 0.2 {}
+T {conducts with VDD absent} 40 -195 0 0 0.2 0.2 {}
+T {32/25 of a branch pair} 120 10 0 0 0.2 0.2 {}
+T {No capacitor on VBN: it would stretch} -420 40 0 0 0.2 0.2 {}
+T {the 1.4 us power-up recovery of VBN} -420 65 0 0 0.2 0.2 {}
+T {into the first code step.} -420 90 0 0 0.2 0.2 {}
+
+T {VBP leg, replica of the reference leg} 560 -480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -300 0 0 {name=MPD[3:0] l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -330 0 1 {name=p17 lab=VDD}
+C {lab_pin.sym} 620 -300 0 1 {name=p18 lab=VDD}
+N 580 -300 560 -300 {lab=VBP}
+N 560 -300 560 -250 {lab=VBP}
+N 560 -250 620 -250 {lab=VBP}
+N 620 -270 620 -250 {lab=VBP}
+N 620 -250 620 -230 {lab=VBP}
+C {lab_pin.sym} 560 -270 0 0 {name=p19 lab=VBP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -200 0 0 {name=MCP l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -200 0 0 {name=p20 lab=IREF}
+C {lab_pin.sym} 620 -200 0 1 {name=p21 lab=VSS}
+N 620 -170 620 -140 {lab=XP}
+N 620 -140 620 -110 {lab=XP}
+C {lab_pin.sym} 620 -140 0 1 {name=p22 lab=XP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -80 0 0 {name=MP[24:0] l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -80 0 0 {name=p23 lab=VBN}
+C {lab_pin.sym} 620 -80 0 1 {name=p24 lab=VSS}
+N 620 -50 620 -30 {lab=SP}
+N 620 -30 620 -10 {lab=SP}
+N 620 -30 700 -30 {lab=SP}
+N 700 -30 700 -10 {lab=SP}
+C {lab_pin.sym} 660 -30 3 0 {name=p25 lab=SP}
+C {sg13g2_pr/rppd.sym} 620 20 0 0 {name=RP1 w=2e-6 l=296.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 20 0 0 {name=RP2 w=2e-6 l=296.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 50 0 1 {name=p26 lab=VSS}
+C {lab_pin.sym} 700 50 0 1 {name=p27 lab=VSS}
+T {2.5 uA a diode unit} 640 -320 0 0 0.2 0.2 {}
+
+T {VBC follower} 1080 -620 0 0 0.3 0.3 {}
+T {The steering kick on VBC is restored from VDD, not from IREF, so it does not reach VBN.} 1080 -580 0 0 0.2 0.2 {}
+T {The follower is off until VDD is up, so the branch cascodes give no charge to IREF.} 1080 -555 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -420 0 0 {name=MT[1:0] l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -450 0 1 {name=p28 lab=VDD}
+C {lab_pin.sym} 1220 -420 0 1 {name=p29 lab=VDD}
+C {lab_pin.sym} 1180 -420 0 0 {name=p30 lab=VBP}
+N 1220 -390 1220 -360 {lab=TAIL}
+N 1120 -360 1220 -360 {lab=TAIL}
+N 1220 -360 1320 -360 {lab=TAIL}
+N 1120 -360 1120 -330 {lab=TAIL}
+N 1320 -360 1320 -330 {lab=TAIL}
+C {lab_pin.sym} 1220 -360 0 1 {name=p31 lab=TAIL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -300 0 0 {name=MIA l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 -300 0 0 {name=p32 lab=IREF}
+C {lab_pin.sym} 1120 -300 0 1 {name=p33 lab=TAIL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -300 0 0 {name=MIB l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -300 0 1 {name=p34 lab=TAIL}
+N 1120 -270 1120 -250 {lab=MIR}
+N 1120 -250 1120 -230 {lab=MIR}
+N 1060 -250 1120 -250 {lab=MIR}
+N 1060 -250 1060 -200 {lab=MIR}
+N 1060 -200 1080 -200 {lab=MIR}
+N 1120 -250 1160 -250 {lab=MIR}
+N 1160 -250 1200 -250 {lab=MIR}
+N 1200 -250 1200 -200 {lab=MIR}
+N 1200 -200 1280 -200 {lab=MIR}
+C {lab_pin.sym} 1160 -250 3 0 {name=p35 lab=MIR}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -200 0 0 {name=MLA l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -170 0 1 {name=p36 lab=VSS}
+C {lab_pin.sym} 1120 -200 0 1 {name=p37 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -200 0 0 {name=MLB l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -170 0 1 {name=p38 lab=VSS}
+C {lab_pin.sym} 1320 -200 0 1 {name=p39 lab=VSS}
+N 1280 -300 1260 -300 {lab=VBC}
+N 1260 -300 1260 -250 {lab=VBC}
+N 1260 -250 1320 -250 {lab=VBC}
+N 1320 -270 1320 -250 {lab=VBC}
+N 1320 -250 1320 -230 {lab=VBC}
+N 1320 -250 1420 -250 {lab=VBC}
+N 1420 -250 1420 -230 {lab=VBC}
+C {lab_pin.sym} 1420 -250 0 1 {name=p40 lab=VBC}
+C {sg13g2_pr/cap_cmim.sym} 1420 -200 0 0 {name=CBC model=cap_cmim w=120e-6 l=120e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1420 -170 0 1 {name=p41 lab=VSS}
+T {5 uA, two VBP units} 1240 -440 0 0 0.2 0.2 {}
+T {offset sigma 1.3 mV with the load} 1340 -320 0 0 0.2 0.2 {}
+T {array units as load} 1100 -130 0 0 0.2 0.2 {}
+T {21.6 pF takes the steering kick,} 1440 -210 0 0 0.2 0.2 {}
+T {and the 5 uA tail slews it slowly} 1440 -185 0 0 0.2 0.2 {}
+T {at power-up, so the branches give} 1440 -160 0 0 0.2 0.2 {}
+T {their gate charge to VBN gradually} 1440 -135 0 0 0.2 0.2 {}
