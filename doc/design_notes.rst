@@ -12,9 +12,28 @@ VBC from VDD came up late
    A separate VBC leg (a PMOS from VBP into a replica cascode diode) came up
    after VBN. Charging the unit drains then coupled through the units'
    gate-drain capacitance into VBN, and IREF peaked at 1.467 V at slow during
-   the supply ramp. VBC is now taken from the IREF node through 50 kOhm, so
-   the drains charge before the units turn on (peak 1.293 V at slow on the
-   block deck) and 2.5 uA are saved.
+   the supply ramp. VBC was then taken from the IREF node through 50 kOhm.
+
+IREF peaked at 1.75 V at slow while VDD ramped
+   With VDD absent, the branch, keep-alive and VBP-leg units sit in deep
+   triode under the full VBN, because the reference leg conducts without
+   VDD. When the steering comes up near VDD = 1.9 V, their channel charge
+   returns to VBN at once, and VBN carries IREF with it. The branch cascodes
+   did the same to IREF through the 50 kOhm VBC resistor. VBC is now a PMOS
+   follower of IREF with 21.6 pF, which is off until VDD is up and then
+   slews at its 5 uA tail, so the branches turn on over about 2 us. IREF
+   peaks at 1.41 V at slow (``make bias_startup``). A capacitor on VBN
+   lowered the peak further but stretched the power-up recovery of VBN past
+   the first code step, so VBN has none.
+
+Slow output tail after a full-scale step
+   The falling COM nets kicked VBC by 64 mV to 145 mV. VBC was restored from
+   the IREF node through 50 kOhm, so that charge was taken from the
+   reference leg, and VBN followed with a time constant near 1 us. The
+   output was then still 0.05 % of full scale off 3 us after the edge at
+   typical. With VBC restored by the follower from VDD, VBN moves 0.33 mV
+   and the seven-branch step settles in 0.27 us at typical
+   (``make bias_kick``).
 
 Branch resistors over their mismatch budget
    At 1 um wide the branch resistor pair alone gave 0.086 % a branch against
