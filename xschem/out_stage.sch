@@ -4,127 +4,192 @@ K {}
 V {}
 S {}
 E {}
-T {Written by python3 -m xschem.generate (make schematics) from xschem/generate/out_stage.py. Edit that file, not this sheet.} -400 -260 0 0 0.2 0.2 {}
-T {Output stage} -400 -220 0 0 0.5 0.5 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=VBP}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=VBN}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=GATE}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=NODE}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=DUMP}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=IOUT}
-T {regulated cascode} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MRC l=1u w=240u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=p9 lab=IOUT}
-C {lab_pin.sym} -20 0 0 0 {name=p10 lab=GATE}
-C {lab_pin.sym} 20 30 0 1 {name=p11 lab=NODE}
-C {lab_pin.sym} 20 0 0 1 {name=p12 lab=VSS}
-T {MRC: weak inversion at 20.8 uA for 0.08 V drop} 0 60 0 0 0.2 0.2 {}
-T {keep-alive sink on NODE} 0 170 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=MKA[19:0] l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 220 0 1 {name=p13 lab=NODE}
-C {lab_pin.sym} -20 250 0 0 {name=p14 lab=VBN}
-C {lab_pin.sym} 20 280 0 1 {name=p15 lab=KAS}
-C {lab_pin.sym} 20 250 0 1 {name=p16 lab=VSS}
-C {sg13g2_pr/rppd.sym} 350 250 0 0 {name=RKA w=2e-6 l=184.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 350 220 0 1 {name=p17 lab=KAS}
-C {lab_pin.sym} 350 280 0 1 {name=p18 lab=VSS}
-T {MKA[19:0]: 20 units, 8 uA} 0 310 0 0 0.2 0.2 {}
-T {RKA: 15 kOhm x 32 / 20} 350 340 0 0 0.2 0.2 {}
-T {replica leg} 0 450 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 530 0 0 {name=MKR[19:0] l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 500 0 1 {name=p19 lab=KRD}
-C {lab_pin.sym} -20 530 0 0 {name=p20 lab=VBN}
-C {lab_pin.sym} 20 560 0 1 {name=p21 lab=KRS}
-C {lab_pin.sym} 20 530 0 1 {name=p22 lab=VSS}
-C {sg13g2_pr/rppd.sym} 350 530 0 0 {name=RKR w=2e-6 l=184.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 350 500 0 1 {name=p23 lab=KRS}
-C {lab_pin.sym} 350 560 0 1 {name=p24 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 530 0 0 {name=MKC l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 500 0 1 {name=p25 lab=PD}
-C {lab_pin.sym} 680 530 0 0 {name=p26 lab=GATE}
-C {lab_pin.sym} 720 560 0 1 {name=p27 lab=KRD}
-C {lab_pin.sym} 720 530 0 1 {name=p28 lab=VSS}
-T {MKR[19:0]: identical to the keep-alive} 0 590 0 0 0.2 0.2 {}
-T {MKC: half of MRC, holds KRD near NODE} 700 620 0 0 0.2 0.2 {}
-T {PMOS return into IOUT} 0 730 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 810 0 0 {name=RPD w=2e-6 l=240e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 780 0 1 {name=p29 lab=VDD}
-C {lab_pin.sym} 0 840 0 1 {name=p30 lab=SPD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 350 810 0 0 {name=MPD[7:0] l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 370 780 0 1 {name=p31 lab=SPD}
-C {lab_pin.sym} 330 810 0 0 {name=p32 lab=PD}
-C {lab_pin.sym} 370 840 0 1 {name=p33 lab=CPD}
-C {lab_pin.sym} 370 810 0 1 {name=p34 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 810 0 0 {name=MCD l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 780 0 1 {name=p35 lab=CPD}
-C {lab_pin.sym} 680 810 0 0 {name=p36 lab=VCP}
-C {lab_pin.sym} 720 840 0 1 {name=p37 lab=PD}
-C {lab_pin.sym} 720 810 0 1 {name=p38 lab=VDD}
-C {sg13g2_pr/rppd.sym} 1050 810 0 0 {name=RPO w=2e-6 l=240e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1050 780 0 1 {name=p39 lab=VDD}
-C {lab_pin.sym} 1050 840 0 1 {name=p40 lab=SPO}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 810 0 0 {name=MPO[7:0] l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 780 0 1 {name=p41 lab=SPO}
-C {lab_pin.sym} 1380 810 0 0 {name=p42 lab=PD}
-C {lab_pin.sym} 1420 840 0 1 {name=p43 lab=CPO}
-C {lab_pin.sym} 1420 810 0 1 {name=p44 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1750 810 0 0 {name=MCO l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1770 780 0 1 {name=p45 lab=CPO}
-C {lab_pin.sym} 1730 810 0 0 {name=p46 lab=VCP}
-C {lab_pin.sym} 1770 840 0 1 {name=p47 lab=IOUT}
-C {lab_pin.sym} 1770 810 0 1 {name=p48 lab=VDD}
-T {RPD: degeneration, 0.25 V} 0 870 0 0 0.2 0.2 {}
-T {MPD[7:0]: 8 units of 1 uA} 350 900 0 0 0.2 0.2 {}
-T {MCD: diode cascode} 700 930 0 0 0.2 0.2 {}
-T {MCO: output cascode} 1750 960 0 0 0.2 0.2 {}
-T {cascode bias} 0 1070 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1150 0 0 {name=MPB l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1120 0 1 {name=p49 lab=VDD}
-C {lab_pin.sym} -20 1150 0 0 {name=p50 lab=VCP}
-C {lab_pin.sym} 20 1180 0 1 {name=p51 lab=VCP}
-C {lab_pin.sym} 20 1150 0 1 {name=p52 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 350 1150 0 0 {name=MBB[3:0] l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 370 1120 0 1 {name=p53 lab=VCP}
-C {lab_pin.sym} 330 1150 0 0 {name=p54 lab=VBN}
-C {lab_pin.sym} 370 1180 0 1 {name=p55 lab=BBS}
-C {lab_pin.sym} 370 1150 0 1 {name=p56 lab=VSS}
-C {sg13g2_pr/rppd.sym} 700 1150 0 0 {name=RBB w=1e-6 l=461.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 1120 0 1 {name=p57 lab=BBS}
-C {lab_pin.sym} 700 1180 0 1 {name=p58 lab=VSS}
-T {MPB: long diode, Vsg sets the mirror drain} 0 1210 0 0 0.2 0.2 {}
-T {MBB[3:0]: four units, 1.6 uA} 350 1240 0 0 0.2 0.2 {}
-T {RBB: 15 kOhm x 32 / 4} 700 1270 0 0 0.2 0.2 {}
-T {DUMP holder} 0 1380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1460 0 0 {name=MRP l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1430 0 1 {name=p59 lab=VDD}
-C {lab_pin.sym} -20 1460 0 0 {name=p60 lab=VBP}
-C {lab_pin.sym} 20 1490 0 1 {name=p61 lab=VG}
-C {lab_pin.sym} 20 1460 0 1 {name=p62 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 350 1460 0 0 {name=MDR l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 370 1430 0 1 {name=p63 lab=VG}
-C {lab_pin.sym} 330 1460 0 0 {name=p64 lab=VG}
-C {lab_pin.sym} 370 1490 0 1 {name=p65 lab=VR}
-C {lab_pin.sym} 370 1460 0 1 {name=p66 lab=VSS}
-C {sg13g2_pr/rppd.sym} 700 1460 0 0 {name=RREF w=1e-6 l=1060e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 1430 0 1 {name=p67 lab=VR}
-C {lab_pin.sym} 700 1490 0 1 {name=p68 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1050 1460 0 0 {name=MDF[5:0] l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1070 1430 0 1 {name=p69 lab=VDD}
-C {lab_pin.sym} 1030 1460 0 0 {name=p70 lab=VG}
-C {lab_pin.sym} 1070 1490 0 1 {name=p71 lab=DUMP}
-C {lab_pin.sym} 1070 1460 0 1 {name=p72 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1460 0 0 {name=MBL[19:0] l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1430 0 1 {name=p73 lab=DUMP}
-C {lab_pin.sym} 1380 1460 0 0 {name=p74 lab=VBN}
-C {lab_pin.sym} 1420 1490 0 1 {name=p75 lab=BLS}
-C {lab_pin.sym} 1420 1460 0 1 {name=p76 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1750 1460 0 0 {name=RBL w=2e-6 l=184.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1750 1430 0 1 {name=p77 lab=BLS}
-C {lab_pin.sym} 1750 1490 0 1 {name=p78 lab=VSS}
-T {MRP: one VBP unit, 2.5 uA} 0 1520 0 0 0.2 0.2 {}
-T {MDR: replica of one follower unit} 350 1550 0 0 0.2 0.2 {}
-T {RREF: sets DUMP} 700 1580 0 0 0.2 0.2 {}
-T {MDF[5:0]: follower} 1050 1610 0 0 0.2 0.2 {}
-T {MBL[19:0]: bleed, 8 uA} 1400 1640 0 0 0.2 0.2 {}
+T {Output stage} -600 -1080 0 0 0.5 0.5 {}
+C {iopin.sym} -600 -960 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -600 -930 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -600 -900 0 0 {name=p3 lab=VBP}
+C {ipin.sym} -600 -870 0 0 {name=p4 lab=VBN}
+C {ipin.sym} -600 -840 0 0 {name=p5 lab=XR}
+C {ipin.sym} -600 -810 0 0 {name=p6 lab=GATE}
+C {iopin.sym} -600 -780 0 0 {name=p7 lab=NODE}
+C {iopin.sym} -600 -750 0 0 {name=p8 lab=DUMP}
+C {iopin.sym} -600 -720 0 0 {name=p9 lab=IOUT}
+
+T {regulated cascode, keep-alive sink} -260 -980 0 0 0.3 0.3 {}
+N -180 -850 -180 -830 {lab=IOUT}
+C {lab_pin.sym} -180 -850 0 1 {name=p10 lab=IOUT}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -800 0 0 {name=MRC l=1u w=240u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 -800 0 0 {name=p11 lab=GATE}
+C {lab_pin.sym} -180 -800 0 1 {name=p12 lab=VSS}
+N -180 -770 -180 -740 {lab=NODE}
+N -180 -740 -180 -710 {lab=NODE}
+C {lab_pin.sym} -180 -740 0 0 {name=p13 lab=NODE}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -680 0 0 {name=MKA[19:0] l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 -680 0 0 {name=p14 lab=VBN}
+C {lab_pin.sym} -180 -680 0 1 {name=p15 lab=VSS}
+N -180 -650 -180 -630 {lab=KAS}
+C {lab_pin.sym} -180 -630 0 0 {name=p62 lab=KAS}
+C {sg13g2_pr/rppd.sym} -180 -600 0 0 {name=RKA w=2e-6 l=184.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -180 -570 0 1 {name=p16 lab=VSS}
+T {weak inversion at 20.8 uA, 0.08 V drop} -120 -825 0 0 0.2 0.2 {}
+T {20 units, 8 uA} -120 -705 0 0 0.2 0.2 {}
+T {15 kOhm x 32 / 20} -140 -610 0 0 0.2 0.2 {}
+
+T {keep-alive return, matched to the sink} 180 -980 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 300 -880 0 0 {name=RPD w=2e-6 l=240e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 -910 0 1 {name=p17 lab=VDD}
+N 300 -850 300 -830 {lab=SPD}
+C {lab_pin.sym} 300 -830 0 0 {name=p63 lab=SPD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 -800 0 0 {name=MPD[7:0] l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 300 -800 0 1 {name=p18 lab=VDD}
+N 300 -770 300 -750 {lab=CPD}
+C {lab_pin.sym} 300 -750 0 0 {name=p64 lab=CPD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 -720 0 0 {name=MCD l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 -720 0 0 {name=p19 lab=VCP}
+C {lab_pin.sym} 300 -720 0 1 {name=p20 lab=VDD}
+N 300 -690 300 -670 {lab=PD}
+N 300 -670 300 -650 {lab=PD}
+N 260 -800 200 -800 {lab=PD}
+N 200 -800 200 -670 {lab=PD}
+N 200 -670 300 -670 {lab=PD}
+C {lab_pin.sym} 200 -670 0 0 {name=p65 lab=PD}
+N 300 -670 600 -670 {lab=PD}
+N 600 -670 600 -800 {lab=PD}
+N 600 -800 660 -800 {lab=PD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 -620 0 0 {name=MKC l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 -620 0 0 {name=p21 lab=GATE}
+C {lab_pin.sym} 300 -620 0 1 {name=p22 lab=VSS}
+N 300 -590 300 -570 {lab=KRD}
+C {lab_pin.sym} 300 -570 0 0 {name=p66 lab=KRD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 -540 0 0 {name=MKR[19:0] l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 -540 0 0 {name=p23 lab=VBN}
+C {lab_pin.sym} 300 -540 0 1 {name=p24 lab=VSS}
+N 300 -510 300 -490 {lab=KRS}
+C {lab_pin.sym} 300 -490 0 0 {name=p67 lab=KRS}
+C {sg13g2_pr/rppd.sym} 300 -460 0 0 {name=RKR w=2e-6 l=184.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 -430 0 1 {name=p25 lab=VSS}
+C {sg13g2_pr/rppd.sym} 700 -880 0 0 {name=RPO w=2e-6 l=240e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -910 0 1 {name=p26 lab=VDD}
+N 700 -850 700 -830 {lab=SPO}
+C {lab_pin.sym} 700 -830 0 0 {name=p68 lab=SPO}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 -800 0 0 {name=MPO[7:0] l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 -800 0 1 {name=p27 lab=VDD}
+N 700 -770 700 -750 {lab=CPO}
+C {lab_pin.sym} 700 -750 0 0 {name=p69 lab=CPO}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 -720 0 0 {name=MCO l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 -720 0 0 {name=p28 lab=VCP}
+C {lab_pin.sym} 700 -720 0 1 {name=p29 lab=VDD}
+N 700 -690 700 -660 {lab=IOUT}
+C {lab_pin.sym} 700 -660 0 1 {name=p30 lab=IOUT}
+T {0.25 V degeneration} 330 -895 0 0 0.2 0.2 {}
+T {8 units of 1 uA} 340 -825 0 0 0.2 0.2 {}
+T {diode cascode} 340 -745 0 0 0.2 0.2 {}
+T {half of MRC, holds KRD near NODE} 340 -640 0 0 0.2 0.2 {}
+T {as the keep-alive sink} 340 -560 0 0 0.2 0.2 {}
+T {output cascode} 740 -745 0 0 0.2 0.2 {}
+
+T {return cascode bias} 1000 -980 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -880 0 0 {name=MPB l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 -910 0 1 {name=p31 lab=VDD}
+C {lab_pin.sym} 1100 -880 0 1 {name=p32 lab=VDD}
+N 1060 -880 1040 -880 {lab=VCP}
+N 1040 -880 1040 -830 {lab=VCP}
+N 1040 -830 1100 -830 {lab=VCP}
+N 1100 -850 1100 -830 {lab=VCP}
+N 1100 -830 1100 -810 {lab=VCP}
+C {lab_pin.sym} 1040 -830 0 0 {name=p33 lab=VCP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -780 0 0 {name=MBB[3:0] l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 -780 0 0 {name=p34 lab=VBN}
+C {lab_pin.sym} 1100 -780 0 1 {name=p35 lab=VSS}
+N 1100 -750 1100 -730 {lab=BBS}
+C {lab_pin.sym} 1100 -730 0 0 {name=p70 lab=BBS}
+C {sg13g2_pr/rppd.sym} 1100 -700 0 0 {name=RBB w=1e-6 l=461.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 -670 0 1 {name=p36 lab=VSS}
+T {long diode, Vsg sets the mirror drain} 1140 -900 0 0 0.2 0.2 {}
+T {four units, 1.6 uA} 1140 -805 0 0 0.2 0.2 {}
+T {15 kOhm x 32 / 4} 1120 -710 0 0 0.2 0.2 {}
+
+T {DUMP holder} 1520 -980 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -880 0 0 {name=MT l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 -910 0 1 {name=p37 lab=VDD}
+C {lab_pin.sym} 1660 -880 0 0 {name=p38 lab=VBP}
+C {lab_pin.sym} 1700 -880 0 1 {name=p39 lab=VDD}
+N 1700 -850 1700 -830 {lab=TAIL}
+N 1600 -830 1700 -830 {lab=TAIL}
+N 1700 -830 1800 -830 {lab=TAIL}
+N 1600 -830 1600 -810 {lab=TAIL}
+N 1800 -830 1800 -810 {lab=TAIL}
+C {lab_pin.sym} 1600 -830 0 0 {name=p71 lab=TAIL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1580 -780 0 0 {name=MA1 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1560 -780 0 0 {name=p40 lab=LOW}
+C {lab_pin.sym} 1600 -780 0 1 {name=p41 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 -780 0 1 {name=MA2 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 -780 0 1 {name=p42 lab=XR}
+C {lab_pin.sym} 1800 -780 0 0 {name=p43 lab=VDD}
+N 1600 -750 1600 -700 {lab=D1}
+N 1600 -700 1600 -670 {lab=D1}
+N 1600 -700 1700 -700 {lab=D1}
+N 1700 -700 1700 -640 {lab=D1}
+C {lab_pin.sym} 1700 -700 0 1 {name=p72 lab=D1}
+N 1640 -640 1700 -640 {lab=D1}
+N 1700 -640 1760 -640 {lab=D1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 -640 0 1 {name=ML1 l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1600 -640 0 0 {name=p44 lab=VSS}
+C {lab_pin.sym} 1600 -610 0 0 {name=p45 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 -640 0 0 {name=ML2 l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1800 -640 0 1 {name=p46 lab=VSS}
+C {lab_pin.sym} 1800 -610 0 1 {name=p47 lab=VSS}
+N 1800 -750 1800 -700 {lab=O1}
+N 1800 -700 1800 -670 {lab=O1}
+N 1800 -700 2060 -700 {lab=O1}
+N 2060 -700 2060 -640 {lab=O1}
+N 2060 -640 2160 -640 {lab=O1}
+C {lab_pin.sym} 2060 -700 0 1 {name=p73 lab=O1}
+C {sg13g2_pr/rppd.sym} 2060 -730 0 0 {name=RZ w=1e-6 l=600e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 2060 -760 2060 -780 {lab=CZ}
+C {lab_pin.sym} 2060 -780 0 1 {name=p74 lab=CZ}
+C {sg13g2_pr/cap_cmim.sym} 2060 -810 2 0 {name=CC model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+N 2060 -840 2200 -840 {lab=G2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2180 -880 0 0 {name=MP2 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2200 -910 0 1 {name=p48 lab=VDD}
+C {lab_pin.sym} 2160 -880 0 0 {name=p49 lab=VBP}
+C {lab_pin.sym} 2200 -880 0 1 {name=p50 lab=VDD}
+N 2200 -850 2200 -840 {lab=G2}
+N 2200 -840 2200 -740 {lab=G2}
+N 2200 -740 2200 -670 {lab=G2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2180 -640 0 0 {name=MN2[1:0] l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2200 -640 0 1 {name=p51 lab=VSS}
+C {lab_pin.sym} 2200 -610 0 1 {name=p52 lab=VSS}
+N 2200 -740 2360 -740 {lab=G2}
+C {lab_pin.sym} 2200 -740 0 1 {name=p75 lab=G2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 -740 0 0 {name=MF l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2400 -770 0 1 {name=p53 lab=VDD}
+C {lab_pin.sym} 2400 -740 0 1 {name=p54 lab=VSS}
+C {lab_pin.sym} 2400 -710 0 1 {name=p55 lab=DUMP}
+C {sg13g2_pr/rppd.sym} 2400 -600 0 0 {name=RD[3:0] w=2.5e-6 l=77.02e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 -630 0 1 {name=p56 lab=DUMP,RC[2:0]}
+C {lab_pin.sym} 2400 -570 0 1 {name=p57 lab=RC[2:0],LOW}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 -480 0 0 {name=MQ[7:0] l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2400 -510 0 1 {name=p58 lab=LOW}
+C {lab_pin.sym} 2360 -480 0 0 {name=p59 lab=VBN}
+C {lab_pin.sym} 2400 -480 0 1 {name=p60 lab=VSS}
+N 2400 -450 2400 -430 {lab=QS}
+C {lab_pin.sym} 2400 -430 0 0 {name=p76 lab=QS}
+C {sg13g2_pr/rppd.sym} 2400 -400 0 0 {name=RQ w=1e-6 l=230.75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 -370 0 1 {name=p61 lab=VSS}
+T {one VBP unit, 2.5 uA} 1720 -920 0 0 0.2 0.2 {}
+T {pair 8u/8u, loads 4u/16u: 1.3 mV offset, one sigma} 1560 -580 0 0 0.2 0.2 {}
+T {156 kOhm, zero near crossover} 1880 -740 0 0 0.2 0.2 {}
+T {1.35 pF, crossover 0.5 to 0.8 MHz,} 1880 -875 0 0 0.2 0.2 {}
+T {below the DUMP pole with 10 pF} 1880 -855 0 0 0.2 0.2 {}
+T {one VBP unit} 2220 -905 0 0 0.2 0.2 {}
+T {two load units at twice the current,} 2080 -580 0 0 0.2 0.2 {}
+T {so O1 balances the mirror} 2080 -560 0 0 0.2 0.2 {}
+T {follower, 3.3 uA to 16 uA} 2440 -760 0 0 0.2 0.2 {}
+T {four ladder units at 3.2 uA drop 12.8 uA x R} 2520 -610 0 0 0.2 0.2 {}
+T {eight branch units, drains held at XR.} 2460 -505 0 0 0.2 0.2 {}
+T {3.2 uA rather than 1.6 uA doubles the follower's} 2460 -485 0 0 0.2 0.2 {}
+T {gm at code 127 and halves the recovery after a step.} 2460 -465 0 0 0.2 0.2 {}
+T {15 kOhm x 32 / 8} 2440 -410 0 0 0.2 0.2 {}
+T {The loop holds LOW at XR, so DUMP sits one ladder drop (12.8 uA x R) above the branch unit drains} 1520 -320 0 0 0.2 0.2 {}
+T {whatever the ladder dumps (0.1 uA to 12.8 uA). XR reaches gates only, because it is the reference leg's own unit drain.} 1520 -295 0 0 0.2 0.2 {}
