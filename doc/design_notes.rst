@@ -69,25 +69,54 @@ Right-half-plane zero
    moves the zero out, and 8.1 pF of Miller capacitance (from 11.5 pF) puts
    the crossover near 0.9 MHz.
 
-Dump-bus follower moves with code
-   A plain follower's gate-source voltage moves with the dumped current, 67 mV
-   at tt with a 2 uA bleed. An 8 uA bleed gives 33 mV at tt and 44 mV at
-   125 C, still outside the 40 mV window when hot, and that bleed puts the
-   output stage at 28 uA against its 18 uA budget.
-
 M_rc saturation in weak inversion
    The model's saturation voltage stops falling near four thermal voltages
    (0.105 V to 0.14 V), above the 0.08 V available at the pin's low end.
    Doubling M_rc's width gained only 5 mV. Regulation still holds at tt.
 
 Dump bus follows the resistor corner
-   DUMPBUS is set by a VBP current through rppd, so it tracks the rppd corner:
-   0.70 V at tt, 0.76 V to 0.80 V at slow_hot and 0.63 V to 0.67 V at fast on
-   the block deck. At slow_hot with the pin at 0.8 V this leaves M_rc no
-   headroom, and the whole-circuit runs show it as the missing crossover of
-   the stability bench at ladder code 127 and the 0.96 LSB error of ladder code
-   1 in the function bench. No fix is in this version. A reference that holds
-   the dump bus within its window at every corner is the next step.
+   DUMPBUS was set by a VBP current through rppd, so it tracked the rppd
+   corner: 0.76 V to 0.80 V at slow_hot, where it left M_rc no headroom with
+   the pin at 0.8 V (no crossover at ladder code 127, 0.96 LSB at ladder
+   code 1). A plain follower also moved 33 mV to 44 mV with the dumped
+   current. Both are gone with the replica holder below.
+
+Dump bus held by a replica loop
+   A two-stage amplifier drives the follower's gate and holds the low end of
+   a replica drop at XR, the reference leg's own unit drain. The replica is
+   four ladder unit resistors carrying eight branch units (3.2 uA), so
+   DUMPBUS sits at XR plus 12.8 uA x R at every corner. DUMP moves less than
+   1 uV between 0.1 uA and 12.8 uA and sits 0.43 mV to 0.55 mV above its
+   target at tt, slow, slow_hot and fast (``make out_stage_dump``). At
+   slow_hot the MSB carries read +0.009 LSB to +0.024 LSB, against +0.25 LSB
+   before, and M_rc keeps 0.209 V.
+
+Holder offset
+   With a 4u/4u pair and 2u/8u loads the holder's offset was 3.0 mV (one
+   sigma, 30 draws at tt), mostly from the loads. An 8u/8u pair with 4u/16u
+   loads gives 1.3 mV.
+
+Miller capacitor taken from DUMP
+   Returning the holder's Miller capacitor to DUMP instead of the follower's
+   gate made a local loop through the follower, which oscillated with 0.5 pF
+   and 5 pF on DUMPBUS. The capacitor returns to the second-stage output.
+
+Holder recovery after a full ladder step
+   With 3 pF of Miller capacitance and a 1.6 uA replica the loop crossed near
+   0.3 MHz, and DUMP took 2.2 us to 3.2 us to return within 1 mV after a
+   12.7 uA step. The follower's pole at ladder code 127 capped the
+   crossover, and when the dumped current fell the follower cut off and only
+   the replica pulled DUMP down. A 3.2 uA replica doubles that pole, and
+   1.35 pF with 156 kOhm bring the return to 0.98 us to 1.52 us with no
+   overshoot on a 5 pF bus. The output stage then draws 25.9 uA at tt
+   against its 26 uA budget.
+
+TOP - X is set by the reference cascode
+   At slow_hot TOP sits 6.9 mV above the branches' unit drains. The holder
+   contributes 0.2 mV of it; the rest is X1 sitting 7.1 mV above XR, because
+   the reference cascode (120u/1u at 10 uA) and the branch cascodes
+   (160u/1u at 12.8 uA) do not give the same unit-drain voltage. It stays
+   inside the 10 mV window at every corner that was run.
 
 Steering and ladder
 -------------------
