@@ -25,6 +25,8 @@ let high_now = v(VDDD)
 set high_text = $&high_now
 .endc
 .include $ROOT/build/bench/core_nodesets_low.spice
+* seed the high end's start point with the low end's
+.include $ROOT/build/bench/core_nodesets_high.spice
 .control
 let high_end = $supply_text - 0.8
 alterparam side=1

@@ -16,7 +16,7 @@ Xdut VDD VDDD 0 IREF IOUT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 UPDATE RST_N emeladder
 .save v(IOUT)
 
 .control
-tran 2n 54.2u
+tran 10n 54.2u
 
 * UPDATE edges: 0 to 1023, 1023 to 0, 0 to 511 (not timed), 511 to 512, 512 to 511.
 * Each final value is the mean of the last microsecond of an 8 us window, more

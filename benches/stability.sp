@@ -26,6 +26,8 @@ let supply_now = v(VDD)
 set supply_text = $&supply_now
 .endc
 .include $ROOT/build/bench/loop_nodesets_low.spice
+* seed the high end's start point with the low end's
+.include $ROOT/build/bench/loop_nodesets_high.spice
 .control
 let high_end = $supply_text - 0.8
 alterparam side=1

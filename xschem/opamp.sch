@@ -10,7 +10,7 @@ T {well at VDD lifts TAIL for the load's headroom} 100 10 0 0 0.2 0.2 {}
 T {ML1, ML2: 1280 um2, gm 0.15 of the pair's} 100 40 0 0 0.2 0.2 {}
 T {MT four VBP units, 10 uA; MP2 eight, 20 uA} 100 70 0 0 0.2 0.2 {}
 T {MN2: Vgs at 20 uA equals the load's at 5 uA, so OUT1 matches D1} 100 100 0 0 0.2 0.2 {}
-T {RZ 34 kOhm moves the zero past the second pole; CC 2 x 4.05 pF} 640 10 0 0 0.2 0.2 {}
+T {RZ 40 kOhm puts the zero past the second pole, for 63 deg at fast; CC 2 x 4.05 pF} 640 10 0 0 0.2 0.2 {}
 C {iopin.sym} 100 -500 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 100 -470 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 240 -400 0 0 {name=p3 lab=VBP}
@@ -65,7 +65,7 @@ N 620 -370 620 -280 {lab=OUT}
 N 620 -280 620 -190 {lab=OUT}
 N 620 -280 700 -280 {lab=OUT}
 N 700 -280 780 -280 {lab=OUT}
-C {sg13g2_pr/rppd.sym} 700 -160 0 0 {name=RZ w=1e-6 l=130e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -160 0 0 {name=RZ w=1e-6 l=155e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 700 -60 0 0 {name=CC[1:0] model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -190 0 0 {name=l17 lab=OUT1}
 C {lab_pin.sym} 700 -110 0 1 {name=l18 lab=CZ}
