@@ -1,6 +1,6 @@
 emeladder pin sweep below the compliance range at full scale
 .include $ROOT/benches/fixtures.spice
-.include $ROOT/benches/core_inputs.spice
+.include $ROOT/benches/code_inputs.spice
 .include $ROOT/spice/emeladder_core.spice
 
 Vvdd VDD 0 {vdd}
@@ -13,16 +13,22 @@ Vpin pin_target 0 0.8
 Vexpected expected 0 102.3u
 Bload load_drive 0 V = v(pin_target) + v(expected) * 1k
 Xload IOUT load_drive 0 pin_load
+.param pin=0.8
+
+.include $ROOT/build/bench/core_nodesets.spice
 
 .option reltol=1e-5
 
 .control
+* start point at code 0, then full scale from its nodesets
 op
-let high_now = v(VDDD)
-set high_text = $&high_now
+.endc
+.include $ROOT/build/bench/core_nodesets_low.spice
+.control
 foreach line t1 t2 t3 t4 t5 t6 t7 b0 b1 b2 b3 b4 b5 b6
-  alter v$line dc = $high_text
+  alterparam $line=1
 end
+reset
 
 * sweep the pin down from 0.80 V, the second time with the measured full scale
 dc vpin 0.8 0.7 -0.01
