@@ -6,9 +6,11 @@ iref 0 irefs dc 10u
 rleak irefs 0 100meg
 cref irefs 0 1p
 rser irefs iref 1k
-xbias vdd 0 iref vbn vbc vbp bias_mirror
+xbias vdd 0 iref vbn vbc vbp xr bias_mirror
 
-* draw six arrays, 48 branches held at 1.0 V
+* draw six arrays: 42 cascoded branches held at 1.0 V, the ladder feeds at the
+* reference unit drain, as the holder keeps them
+exr xrcopy 0 xr 0 1
 xarr1 0 vbn vbc o1_1 o1_2 o1_3 o1_4 o1_5 o1_6 o1_7 o1_8 msb_array
 xarr2 0 vbn vbc o2_1 o2_2 o2_3 o2_4 o2_5 o2_6 o2_7 o2_8 msb_array
 xarr3 0 vbn vbc o3_1 o3_2 o3_3 o3_4 o3_5 o3_6 o3_7 o3_8 msb_array
@@ -22,7 +24,7 @@ v1_4 o1_4 0 1.0
 v1_5 o1_5 0 1.0
 v1_6 o1_6 0 1.0
 v1_7 o1_7 0 1.0
-v1_8 o1_8 0 1.0
+v1_8 o1_8 xrcopy 0
 v2_1 o2_1 0 1.0
 v2_2 o2_2 0 1.0
 v2_3 o2_3 0 1.0
@@ -30,7 +32,7 @@ v2_4 o2_4 0 1.0
 v2_5 o2_5 0 1.0
 v2_6 o2_6 0 1.0
 v2_7 o2_7 0 1.0
-v2_8 o2_8 0 1.0
+v2_8 o2_8 xrcopy 0
 v3_1 o3_1 0 1.0
 v3_2 o3_2 0 1.0
 v3_3 o3_3 0 1.0
@@ -38,7 +40,7 @@ v3_4 o3_4 0 1.0
 v3_5 o3_5 0 1.0
 v3_6 o3_6 0 1.0
 v3_7 o3_7 0 1.0
-v3_8 o3_8 0 1.0
+v3_8 o3_8 xrcopy 0
 v4_1 o4_1 0 1.0
 v4_2 o4_2 0 1.0
 v4_3 o4_3 0 1.0
@@ -46,7 +48,7 @@ v4_4 o4_4 0 1.0
 v4_5 o4_5 0 1.0
 v4_6 o4_6 0 1.0
 v4_7 o4_7 0 1.0
-v4_8 o4_8 0 1.0
+v4_8 o4_8 xrcopy 0
 v5_1 o5_1 0 1.0
 v5_2 o5_2 0 1.0
 v5_3 o5_3 0 1.0
@@ -54,7 +56,7 @@ v5_4 o5_4 0 1.0
 v5_5 o5_5 0 1.0
 v5_6 o5_6 0 1.0
 v5_7 o5_7 0 1.0
-v5_8 o5_8 0 1.0
+v5_8 o5_8 xrcopy 0
 v6_1 o6_1 0 1.0
 v6_2 o6_2 0 1.0
 v6_3 o6_3 0 1.0
@@ -62,7 +64,7 @@ v6_4 o6_4 0 1.0
 v6_5 o6_5 0 1.0
 v6_6 o6_6 0 1.0
 v6_7 o6_7 0 1.0
-v6_8 o6_8 0 1.0
+v6_8 o6_8 xrcopy 0
 
 * probe a nominal unit at the array's bias
 vprobe_d probe_d 0 0.43

@@ -1,54 +1,15 @@
 Run dr1_ladder
 ==============
 
-Command: ``scripts/record_run.py dr1_ladder runs/dr1_ladder.sp --corners tt,slow,slow_hot``
+Command: ``make`` target running ``signoff sim runs/runs.toml dr1_ladder --corner tt,slow,slow_hot --out build/runs/dr1_ladder -j 2``
 
-Commit: 65f66f1
+Commit: 013f184 with uncommitted changes
 
-tt
---
+Result: signoff sim finished.
 
-Simulation passed.
+::
 
-- top_v = 0.597325
-- leg0_ua = 0.100003
-- leg1_ua = 0.200006
-- leg2_ua = 0.400011
-- leg3_ua = 0.80002
-- leg4_ua = 1.60003
-- leg5_ua = 3.20002
-- leg6_ua = 6.3999
-- termination_ua = 0.100003
-- binary_error_pct = 0.00315753
-
-slow
-----
-
-Simulation passed.
-
-- top_v = 0.5882
-- leg0_ua = 0.100004
-- leg1_ua = 0.200007
-- leg2_ua = 0.400014
-- leg3_ua = 0.800025
-- leg4_ua = 1.60004
-- leg5_ua = 3.20003
-- leg6_ua = 6.39988
-- termination_ua = 0.100004
-- binary_error_pct = 0.00377312
-
-slow_hot
---------
-
-Simulation passed.
-
-- top_v = 0.584654
-- leg0_ua = 0.100012
-- leg1_ua = 0.20002
-- leg2_ua = 0.400034
-- leg3_ua = 0.800057
-- leg4_ua = 1.60008
-- leg5_ua = 3.20007
-- leg6_ua = 6.39974
-- termination_ua = 0.0999818
-- binary_error_pct = 0.0115463
+   dr1_ladder tt: top_v=0.59732, leg0_ua=0.1, leg1_ua=0.20001, leg2_ua=0.40001, leg3_ua=0.80002, leg4_ua=1.6, leg5_ua=3.2, leg6_ua=6.3999, termination_ua=0.1, binary_error_pct=0.0031575
+   dr1_ladder slow: top_v=0.5882, leg0_ua=0.1, leg1_ua=0.20001, leg2_ua=0.40001, leg3_ua=0.80002, leg4_ua=1.6, leg5_ua=3.2, leg6_ua=6.3999, termination_ua=0.1, binary_error_pct=0.0037731
+   dr1_ladder slow_hot: top_v=0.58465, leg0_ua=0.10001, leg1_ua=0.20002, leg2_ua=0.40003, leg3_ua=0.80006, leg4_ua=1.6001, leg5_ua=3.2001, leg6_ua=6.3997, termination_ua=0.099982, binary_error_pct=0.011546
+   Not a sign-off. Schematic of rr_ladder, steer_leg; runs in build/runs/dr1_ladder/spec
