@@ -69,6 +69,16 @@ Right-half-plane zero
    moves the zero out, and 8.1 pF of Miller capacitance (from 11.5 pF) puts
    the crossover near 0.9 MHz.
 
+Phase margin at fast after the holder and the extracted array
+   With the replica holder and the extracted array the regulated-cascode
+   loop kept 68 deg at slow_hot but fell to 54.9 deg at fast (ladder code
+   127, crossover 0.56 MHz), against 55 deg. A 51 kOhm nulling resistor gave
+   75.6 deg at fast but pushed the crossover to 15 MHz at slow, where the
+   loop lost all margin. A second stage at 30 uA gave 66 deg at fast for
+   10 uA more supply current. A 40 kOhm nulling resistor (155 um) gives
+   63 deg at fast and 100 deg at slow for no current, so the op-amp carries
+   that.
+
 M_rc saturation in weak inversion
    The model's saturation voltage stops falling near four thermal voltages
    (0.105 V to 0.14 V), above the 0.08 V available at the pin's low end.

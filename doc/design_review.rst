@@ -64,7 +64,8 @@ every code outside CI, and the headroom section of the plan was changed
      - moderate
      - The reference cascode takes its gate from the IREF side.
      - The project's row iref_startup, the peak v(IREF) of the function
-       bench's supply ramp at most 1.5 V at every corner.
+       bench's supply ramp at most 1.5 V at every corner, and
+       ``make bias_startup`` at every corner and crossing.
    * - DR7
      - Comparing means and spreads of 20 copies lets sampling noise decide
        the model agreement row.
