@@ -118,8 +118,22 @@ Holder recovery after a full ladder step
    crossover, and when the dumped current fell the follower cut off and only
    the replica pulled DUMP down. A 3.2 uA replica doubles that pole, and
    1.35 pF with 156 kOhm bring the return to 0.98 us to 1.52 us with no
-   overshoot on a 5 pF bus. The output stage then draws 25.9 uA at tt
-   against its 26 uA budget.
+   overshoot on a 5 pF bus, at 25.9 uA for the whole output stage.
+
+Holder speed after a ladder step
+   When the ladder moved its current from DUMPBUS to NODE, the holder's
+   follower fell from 16 uA to 3.3 uA. DUMPBUS then jumped about 60 mV and
+   took over a microsecond to come back, NODE followed it late, and at
+   slow_hot and fast the output was still 0.5 LSB out about 2.3 us after the
+   0 to 1023 and 512 to 511 steps (2.31 us and 2.25 us at slow_hot). A bleed
+   of 12.8 uA (32 branch units) now keeps the follower between 16 uA and
+   28.8 uA, and a 60 um follower with half the Miller capacitor (0.67 pF)
+   makes the holder loop faster. Neither alone was enough: without the
+   bleed the smaller capacitor rang with 10 pF on DUMP, and a quarter of it
+   rang even with the bleed. DUMP now moves 40 mV after the step and is back
+   within 1 mV in 0.46 us at slow_hot, and both steps settle in 1.3 us or
+   less at slow_hot, fast and tt. The output stage draws 38.7 uA and the
+   whole IP 186 uA at tt, against the 200 uA limit.
 
 TOP - X is set by the reference cascode
    At slow_hot TOP sits 6.9 mV above the branches' unit drains. The holder

@@ -148,7 +148,7 @@ C {lab_pin.sym} 2060 -700 0 1 {name=p73 lab=O1}
 C {sg13g2_pr/rppd.sym} 2060 -730 0 0 {name=RZ w=1e-6 l=600e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 2060 -760 2060 -780 {lab=CZ}
 C {lab_pin.sym} 2060 -780 0 1 {name=p74 lab=CZ}
-C {sg13g2_pr/cap_cmim.sym} 2060 -810 2 0 {name=CC model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2060 -810 2 0 {name=CC model=cap_cmim w=21.2e-6 l=21.2e-6 m=1 spiceprefix=X}
 N 2060 -840 2200 -840 {lab=G2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2180 -880 0 0 {name=MP2 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2200 -910 0 1 {name=p48 lab=VDD}
@@ -162,10 +162,19 @@ C {lab_pin.sym} 2200 -640 0 1 {name=p51 lab=VSS}
 C {lab_pin.sym} 2200 -610 0 1 {name=p52 lab=VSS}
 N 2200 -740 2360 -740 {lab=G2}
 C {lab_pin.sym} 2200 -740 0 1 {name=p75 lab=G2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2380 -740 0 0 {name=MF l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 -740 0 0 {name=MF l=1u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 -770 0 1 {name=p53 lab=VDD}
 C {lab_pin.sym} 2400 -740 0 1 {name=p54 lab=VSS}
 C {lab_pin.sym} 2400 -710 0 1 {name=p55 lab=DUMP}
+N 2400 -710 3300 -710 {lab=DUMP}
+N 3300 -710 3300 -670 {lab=DUMP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3280 -640 0 0 {name=MB[31:0] l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3260 -640 0 0 {name=p77 lab=VBN}
+C {lab_pin.sym} 3300 -640 0 1 {name=p78 lab=VSS}
+N 3300 -610 3300 -590 {lab=BS}
+C {lab_pin.sym} 3300 -590 0 0 {name=p79 lab=BS}
+C {sg13g2_pr/rppd.sym} 3300 -560 0 0 {name=RB w=2e-6 l=115.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3300 -530 0 1 {name=p80 lab=VSS}
 C {sg13g2_pr/rppd.sym} 2400 -600 0 0 {name=RD[3:0] w=2.5e-6 l=77.02e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -630 0 1 {name=p56 lab=DUMP,RC[2:0]}
 C {lab_pin.sym} 2400 -570 0 1 {name=p57 lab=RC[2:0],LOW}
@@ -180,16 +189,21 @@ C {lab_pin.sym} 2400 -370 0 1 {name=p61 lab=VSS}
 T {one VBP unit, 2.5 uA} 1720 -920 0 0 0.2 0.2 {}
 T {pair 8u/8u, loads 4u/16u: 1.3 mV offset, one sigma} 1560 -580 0 0 0.2 0.2 {}
 T {156 kOhm, zero near crossover} 1880 -740 0 0 0.2 0.2 {}
-T {1.35 pF, crossover 0.5 to 0.8 MHz,} 1880 -875 0 0 0.2 0.2 {}
-T {below the DUMP pole with 10 pF} 1880 -855 0 0 0.2 0.2 {}
+T {0.67 pF, crossover twice as high as with 1.35 pF,} 1880 -875 0 0 0.2 0.2 {}
+T {still below the DUMP pole with 10 pF because of the bleed} 1880 -855 0 0 0.2 0.2 {}
 T {one VBP unit} 2220 -905 0 0 0.2 0.2 {}
 T {two load units at twice the current,} 2080 -580 0 0 0.2 0.2 {}
 T {so O1 balances the mirror} 2080 -560 0 0 0.2 0.2 {}
-T {follower, 3.3 uA to 16 uA} 2440 -760 0 0 0.2 0.2 {}
+T {follower, 16 uA to 28.8 uA, wide to stay near weak inversion} 2440 -760 0 0 0.2 0.2 {}
+T {DUMP bleed, 32 branch units, 12.8 uA} 3340 -665 0 0 0.2 0.2 {}
+T {A ladder step moves the follower's current by 12.7 uA. The bleed keeps} 3340 -625 0 0 0.2 0.2 {}
+T {that change within a factor of two, so DUMP jumps 40 mV instead of 77 mV} 3340 -605 0 0 0.2 0.2 {}
+T {and its pole stays above the faster crossover.} 3340 -585 0 0 0.2 0.2 {}
+T {15 kOhm x 32 / 32} 3340 -545 0 0 0.2 0.2 {}
 T {four ladder units at 3.2 uA drop 12.8 uA x R} 2520 -610 0 0 0.2 0.2 {}
 T {eight branch units, drains held at XR.} 2460 -505 0 0 0.2 0.2 {}
-T {3.2 uA rather than 1.6 uA doubles the follower's} 2460 -485 0 0 0.2 0.2 {}
-T {gm at code 127 and halves the recovery after a step.} 2460 -465 0 0 0.2 0.2 {}
+T {3.2 uA rather than 1.6 uA adds to the follower's} 2460 -485 0 0 0.2 0.2 {}
+T {gm at code 127.} 2460 -465 0 0 0.2 0.2 {}
 T {15 kOhm x 32 / 8} 2440 -410 0 0 0.2 0.2 {}
 T {The loop holds LOW at XR, so DUMP sits one ladder drop (12.8 uA x R) above the branch unit drains} 1520 -320 0 0 0.2 0.2 {}
 T {whatever the ladder dumps (0.1 uA to 12.8 uA). XR reaches gates only, because it is the reference leg's own unit drain.} 1520 -295 0 0 0.2 0.2 {}
