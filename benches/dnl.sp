@@ -21,8 +21,6 @@ echo "dnl: start point, pin end 0"
 op
 let supply_now = v(VDD)
 set supply_text = $&supply_now
-let high_now = v(VDDD)
-set high_text = $&high_now
 .endc
 .include $ROOT/build/bench/core_nodesets_low.spice
 * seed the high end's start point with the low end's
@@ -47,40 +45,29 @@ let latch_errors = 0
 let rc_vds_min = 10
 let top_x_max = 0
 
-* end points first, then every thermometer code in turn: the ladder bits and top
-* carries at 0, each MSB carry across two codes, and the ladder top carries at 7
+* end points first, then the ladder bits and top carries at thermometer 0, each
+* MSB carry, and the ladder top carries at thermometer 7
 compose codes values 0 1023 1 2 4 8 16 31 32 63 64 127 128 255 256 383 384 511 512 639 640 767 768 895 896 927 928 959 960
 foreach side 0 1
   let pin = 0.8 + $side * (supply - 1.6)
   echo "# code residual_from_code_x_100nA" > sweep_{$side}.txt
-  let last_therm = -1
   let k = 0
   while k < length(codes)
     let code = codes[k]
 
-    * A new thermometer code resets the circuit with its nodesets. Within one
-    * thermometer code the leg latches flip from the last point without a reset,
-    * which costs twice a point's solve; every latch is checked below.
+    * set the switch lines, and the latch nodesets with them (reset applies them)
     let therm = floor(code / 128)
-    if therm = last_therm
-      foreach b 0 1 2 3 4 5 6
-        let level = (floor(code / 2^$b) - 2 * floor(code / 2^($b + 1))) * $high_text
-        alter vb$b dc=$&level
-      end
-    else
-      foreach t 1 2 3 4 5 6 7
-        let level = therm ge $t
-        alterparam t$t=$&level
-      end
-      foreach b 0 1 2 3 4 5 6
-        let level = floor(code / 2^$b) - 2 * floor(code / 2^($b + 1))
-        alterparam b$b=$&level
-      end
-      alterparam pin=$&pin
-      alterparam side=$side
-      reset
-      let last_therm = therm
+    foreach t 1 2 3 4 5 6 7
+      let level = therm ge $t
+      alterparam t$t=$&level
     end
+    foreach b 0 1 2 3 4 5 6
+      let level = floor(code / 2^$b) - 2 * floor(code / 2^($b + 1))
+      alterparam b$b=$&level
+    end
+    alterparam pin=$&pin
+    alterparam side=$side
+    reset
 
     * place the pin from the end points, which are placed twice
     if k < 2
