@@ -1,17 +1,18 @@
 Run dr2_opamp_offset
 ====================
 
-Command: ``scripts/record_run.py dr2_opamp_offset runs/dr2_opamp_offset.sp --corners tt --mismatch --seed 1``
+Command: ``make`` target running ``signoff sim runs/runs.toml dr2_opamp_offset --corner tt --out build/runs/dr2_opamp_offset -j 2 --samples 2``
 
-Commit: 65f66f1
+Commit: 1a9b12b with uncommitted changes
 
-tt
---
+Result: FAILED with exit code 1.
 
-Simulation passed.
+::
 
-- offset_mean_mv = 0.0488786
-- offset_sigma_mv = 0.155454
-- offset_budget_mv = 0.15
-- keepalive_imbalance_mean_na = 0.351693
-- keepalive_imbalance_sigma_na = 12.2084
+   dr2_opamp_offset tt mismatch: offset_mean_mv=-0.042887..0.021919(sigma 0.0458), offset_sigma_mv=0.11505..0.15352(sigma 0.0272), offset_budget_mv=0.15, keepalive_imbalance_mean_na=1.3907..6.1995(sigma 3.4), keepalive_imbalance_sigma_na=10.314..12.616(sigma 1.63)
+   row opamp_offset_sigma, missed on the schematic: 0.153525 mV (at most 0.15) at tt sample 1; 2 values from 0.11505 to 0.15352, 1 outside
+   Not a sign-off. Schematic of opamp, out_stage; runs in build/runs/dr2_opamp_offset/spec
+
+Over the mismatch samples:
+
+- opamp_offset_sigma: 2 samples, median 0.153525 mV, 95th percentile 0.153525 mV, worst 0.153525 mV

@@ -1,60 +1,14 @@
 Run dr4_pin_sweep
 =================
 
-Command: ``scripts/record_run.py dr4_pin_sweep runs/dr4_pin_sweep.sp --corners slow,slow_hot``
+Command: ``make`` target running ``signoff sim runs/runs.toml dr4_pin_sweep --corner slow,slow_hot --out build/runs/dr4_pin_sweep -j 2``
 
-Commit: 65f66f1
+Commit: 1a9b12b with uncommitted changes
 
-slow
-----
+Result: signoff sim finished.
 
-Simulation passed.
+::
 
-- i_ua_pin_800 = 102.163
-- i_ua_pin_790 = 102.163
-- loss_lsb_pin_790 = 0.00576223
-- i_ua_pin_780 = 102.161
-- loss_lsb_pin_780 = 0.012685
-- i_ua_pin_770 = 102.155
-- loss_lsb_pin_770 = 0.0683189
-- i_ua_pin_760 = 101.879
-- loss_lsb_pin_760 = 2.76023
-- i_ua_pin_751 = 101.548
-- loss_lsb_pin_751 = 3.30525
-- i_ua_pin_741 = 101.217
-- loss_lsb_pin_741 = 3.31526
-- i_ua_pin_731 = 100.884
-- loss_lsb_pin_731 = 3.32469
-- i_ua_pin_722 = 100.551
-- loss_lsb_pin_722 = 3.33356
-- i_ua_pin_712 = 100.217
-- loss_lsb_pin_712 = 3.34195
-- i_ua_pin_702 = 99.8815
-- loss_lsb_pin_702 = 3.34989
-
-slow_hot
---------
-
-Simulation passed.
-
-- i_ua_pin_800 = 102.157
-- i_ua_pin_790 = 101.855
-- loss_lsb_pin_790 = 3.01785
-- i_ua_pin_781 = 101.55
-- loss_lsb_pin_781 = 3.05326
-- i_ua_pin_771 = 101.243
-- loss_lsb_pin_771 = 3.06658
-- i_ua_pin_761 = 100.935
-- loss_lsb_pin_761 = 3.07919
-- i_ua_pin_752 = 100.626
-- loss_lsb_pin_752 = 3.09117
-- i_ua_pin_742 = 100.316
-- loss_lsb_pin_742 = 3.10258
-- i_ua_pin_732 = 100.005
-- loss_lsb_pin_732 = 3.11347
-- i_ua_pin_722 = 99.6922
-- loss_lsb_pin_722 = 3.12388
-- i_ua_pin_713 = 99.3788
-- loss_lsb_pin_713 = 3.13387
-- i_ua_pin_703 = 99.0645
-- loss_lsb_pin_703 = 3.14349
+   dr4_pin_sweep slow: i_ua_pin_800=102.16, i_ua_pin_790=102.16, loss_lsb_pin_790=0.0011343, i_ua_pin_780=102.16, loss_lsb_pin_780=0.001156, i_ua_pin_770=102.16, loss_lsb_pin_770=0.0011724, i_ua_pin_760=102.16, loss_lsb_pin_760=0.0011902, i_ua_pin_750=102.16, loss_lsb_pin_750=0.0012098, i_ua_pin_740=102.16, loss_lsb_pin_740=0.0012316, i_ua_pin_730=102.16, loss_lsb_pin_730=0.001256, i_ua_pin_720=102.16, loss_lsb_pin_720=0.0012837, i_ua_pin_710=102.16, loss_lsb_pin_710=0.0013327, i_ua_pin_700=102.16, loss_lsb_pin_700=0.0013564
+   dr4_pin_sweep slow_hot: i_ua_pin_800=102.18, i_ua_pin_790=102.18, loss_lsb_pin_790=0.0014792, i_ua_pin_780=102.18, loss_lsb_pin_780=0.0015751, i_ua_pin_770=102.18, loss_lsb_pin_770=0.0016104, i_ua_pin_760=102.18, loss_lsb_pin_760=0.0016785, i_ua_pin_750=102.18, loss_lsb_pin_750=0.0017589, i_ua_pin_740=102.18, loss_lsb_pin_740=0.001855, i_ua_pin_730=102.18, loss_lsb_pin_730=0.0019712, i_ua_pin_720=102.18, loss_lsb_pin_720=0.0021134, i_ua_pin_710=102.18, loss_lsb_pin_710=0.0022899, i_ua_pin_700=102.18, loss_lsb_pin_700=0.0025121
+   Not a sign-off. Schematic of bias_mirror, msb_array, steer_branch, rr_ladder, steer_leg and 2 more; runs in build/runs/dr4_pin_sweep/spec

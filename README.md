@@ -18,7 +18,31 @@ The three MSBs drive seven equal thermometer branches of 128 LSB, each degenerat
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The msb_array core is simulated from its extracted layout (capacitance only) in every whole-circuit bench, and the other blocks are schematics. The figures below come from `.ci/run` (`make test`, that is `signoff run` on both configurations) on a clean clone of commit 1a9b12b, which took 24.6 minutes on 8 cores, with the worst corner named. The model and logic rows are not built yet and stand in `signoff/pending`, as does the msb_array row that signoff refuses while the bias mirror has no layout.
+
+| Row | Limit | Figure | Worst corner | Source | State |
+|---|---|---|---|---|---|
+| function_typical | at most 2 % | 0.115 % | tt | extracted core | met |
+| function_corners | at most 4 % | 0.131 % | slow | extracted core | met |
+| carry_dnl | at most 0.5 LSB | 0.035 LSB | fast | extracted core | met |
+| carry_dnl_mismatch | at most 0.9 LSB, 40 runs | 0.531 LSB (sample 34) | tt | extracted core | met |
+| carry_dnl_stretch (stretch) | at most 0.25 LSB | 0.027 LSB | tt | extracted core | met |
+| compliance | at most 0.25 LSB | 0.098 LSB | slow | extracted core | met |
+| settling | at most 2 us | 0.89 us | slow | extracted core | met |
+| supply_current | at most 200 uA | 186 uA | tt | extracted core | met |
+| phase_margin | at least 55 deg | 73.2 deg | fast | extracted core | met |
+| ladder_bit_weights (project) | at most 0.5 LSB | 0.018 LSB | fast | extracted core | met |
+| zero_code_current (project) | at most 50 nA | 7.4 nA | fast | extracted core | met |
+| zero_code_current_mismatch (project) | at most 50 nA, 40 runs | 31.5 nA (sample 9) | tt | extracted core | met |
+| iref_startup (project) | at most 1.5 V | 1.41 V | slow | extracted core | met |
+| carry_settling (project) | at most 2 us | 1.16 us | slow_hot | extracted core | met |
+| msb_array branch_match | at most 0.2 LSB | 0.056 LSB | slow_hot | extracted array, bias mirror schematic | open (tool) |
+| inl_yield, gradient_inl, model_agreement | | model not built yet | | | open |
+| logic and flow rows | | not built yet | | | open |
+
+msb_array passes DRC and LVS (350 devices, 72,873 um2) and the project's own check of the latch-up tie distance and the wide-line spacing rules. The planted fault (the op-amp's Miller capacitor at a tenth) is caught by phase_margin.
+
+The recorded runs under `doc/runs/` (made by the make targets at commits 530f1b3 to 1a9b12b, each record naming its own) give the ladder legs binary within 0.012 % at slow_hot (DR1), an op-amp offset sigma of 0.115 mV and 0.154 mV in two draws of twenty instances against the 0.15 mV budget (DR2), a branch sigma of 0.061 % to 0.073 % with a unit gm/Id of 12.5 /V (DR3), full scale losing 0.0015 LSB between 0.80 V and 0.79 V at the pin at slow_hot (DR4), DUMPBUS held within 1 uV over the dumped current at every corner and crossing, a phase margin of at least 73 deg at the crossings, and a peak v(IREF) of 1.41 V at slow during the supply ramp.
 
 ## Ports
 
