@@ -198,6 +198,17 @@ Reset dominates a DC point
    pin's load source is now moved with alter, which needs no reset, so only a
    new code resets the circuit.
 
+Leg latches flipped without a reset
+   Resetting only for a new thermometer code, and flipping the leg latches
+   from the last point with stale nodesets, cut the resets per pin end from
+   29 to 10. In a clean-clone run of CI, 3 of the 40 mismatch samples then
+   met a singular ladder node at the pin's high end (code 31 after 16) and
+   failed in every fallback. Every code resets the circuit again.
+
+Holder start point at the high pin end
+   One mismatch sample found no start point at the pin's high end from
+   zero. That start point now begins from the low end's captured values.
+
 DC sweeps through codes do not work
    A DC sweep that steps the switch lines along the code path needs gmin or
    source stepping at almost every point, because each latch in a level
