@@ -205,7 +205,7 @@ Leg latches flipped without a reset
    met a singular ladder node at the pin's high end (code 31 after 16) and
    failed in every fallback. Every code resets the circuit again.
 
-Holder start point at the high pin end
+Start point at the high pin end
    One mismatch sample found no start point at the pin's high end from
    zero. That start point now begins from the low end's captured values.
 
