@@ -140,7 +140,10 @@ TOP - X is set by the reference cascode
    contributes 0.2 mV of it; the rest is X1 sitting 7.1 mV above XR, because
    the reference cascode (120u/1u at 10 uA) and the branch cascodes
    (160u/1u at 12.8 uA) do not give the same unit-drain voltage. It stays
-   inside the 10 mV window at every corner that was run.
+   inside the 10 mV window at the four sign-off corners, but reaches
+   11.1 mV at the ff_wcs crossing (``make crossings``), where the carries
+   still read 0.015 LSB. Matching the reference cascode's density to the
+   branch cascodes' is the repair, not made yet.
 
 Steering and ladder
 -------------------
