@@ -42,7 +42,7 @@ The msb_array core is simulated from its extracted layout (capacitance only) in 
 
 msb_array passes DRC and LVS (350 devices, 72,873 um2) and the project's own check of the latch-up tie distance and the wide-line spacing rules. The planted fault (the op-amp's Miller capacitor at a tenth) is caught by phase_margin.
 
-The recorded runs under `doc/runs/` (made by the make targets at commits 530f1b3 to 1a9b12b, each record naming its own) give the ladder legs binary within 0.012 % at slow_hot (DR1), an op-amp offset sigma of 0.115 mV and 0.154 mV in two draws of twenty instances against the 0.15 mV budget (DR2), a branch sigma of 0.061 % to 0.073 % with a unit gm/Id of 12.5 /V (DR3), full scale losing 0.0015 LSB between 0.80 V and 0.79 V at the pin at slow_hot (DR4), DUMPBUS held within 1 uV over the dumped current at every corner and crossing, a phase margin of at least 73 deg at the crossings, and a peak v(IREF) of 1.41 V at slow during the supply ramp.
+The recorded runs under `doc/runs/` (made by their make targets, each record naming the commit that made it) give the ladder legs binary within 0.012 % at slow_hot (DR1), an op-amp offset sigma of 0.115 mV and 0.154 mV in two draws of twenty instances against the 0.15 mV budget (DR2), a branch sigma of 0.061 % to 0.073 % with a unit gm/Id of 12.5 /V (DR3), full scale losing 0.0015 LSB between 0.80 V and 0.79 V at the pin at slow_hot (DR4), DUMPBUS held within 1 uV over the dumped current at every corner and crossing, a phase margin of at least 73 deg at the crossings, and a peak v(IREF) of 1.41 V at slow during the supply ramp.
 
 ## Ports
 
