@@ -97,7 +97,7 @@ crossings: all
 # carry DNL over 200 mismatch seeds at typical, for the tail
 .PHONY: carry_tail
 carry_tail: all
-	$(PYTHON) scripts/record_run.py carry_tail dnl --config signoff/emeladder.toml --corners tt --samples 200 --jobs 8
+	$(PYTHON) scripts/record_run.py carry_tail dnl --config signoff/emeladder.toml --corners tt --samples 200 --jobs 6
 
 # whole IP at typical, code against current
 .PHONY: typical
