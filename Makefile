@@ -94,6 +94,23 @@ crossings: all
 	$(RECORD) crossings_stability stability --corners $(CROSSINGS)
 	$(RECORD) crossings_dnl dnl --corners $(CROSSINGS) --samples 0
 
+# every code of a drawn copy on transistors, beside the model fed with its values
+.PHONY: sweep
+sweep: all
+	$(RECORD) sweep_1024 sweep --config runs/sweep.toml --corners tt --samples 2 --jobs 2
+
+# datasheet curves from named runs
+.PHONY: plots
+plots: all
+	$(RECORD) datasheet_compliance compliance --config signoff/emeladder.toml --corners slow --jobs 1
+	$(RECORD) datasheet_settling settling --config signoff/emeladder.toml --corners slow --jobs 1
+	$(RECORD) datasheet_stability stability --config signoff/emeladder.toml --corners tt,slow,slow_hot,fast --jobs 1
+	$(PYTHON) scripts/plots/compliance.py datasheet_compliance
+	$(PYTHON) scripts/plots/settling.py datasheet_settling
+	$(PYTHON) scripts/plots/stability.py datasheet_stability
+	$(PYTHON) scripts/plots/msb_array_layout.py build/layout/msb_array.gds
+	$(PYTHON) scripts/plots/sweep.py sweep_1024
+
 # carry DNL over 200 mismatch seeds at typical, for the tail
 .PHONY: carry_tail
 carry_tail: all

@@ -46,6 +46,10 @@ set full_text = $&full_first
 alter vexpected dc = $full_text
 dc vpin 0.8 $high_end_text 0.05
 let full = (v(load_drive) - v(IOUT)) / 1k
+* write the curve for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata compliance_full.txt v(IOUT) full
 let pin_error = abs(v(IOUT) - v(pin_target))
 let lsb = (full[0] - $zero_text) / 1023
 let pin_error_mv = vecmax(pin_error) * 1000

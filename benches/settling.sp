@@ -17,6 +17,10 @@ Xdut VDD VDDD 0 IREF IOUT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 UPDATE RST_N emeladder
 
 .control
 tran 10n 54.2u
+* write the step for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata settling_iout.txt v(IOUT)
 
 * UPDATE edges: 0 to 1023, 1023 to 0, 0 to 511 (not timed), 511 to 512, 512 to 511.
 * Each final value is the mean of the last microsecond of an 8 us window, more

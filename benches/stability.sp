@@ -76,6 +76,16 @@ foreach side 0 1
     let loop = (tv * ti - 1) / (tv + ti + 2)
     let loop_db = db(loop)
     let loop_phase = 180 / pi * cph(loop)
+
+    * write code 0 at the low end for the datasheet plot
+    if $side = 0
+      if $code = 0
+        set wr_singlescale
+        set wr_vecnames
+        wrdata loop_code0_low.txt loop_db loop_phase
+      end
+    end
+
     let crossover = -1
     meas ac crossover when loop_db=0 fall=1
     let phase_at = 0

@@ -231,3 +231,48 @@ Comparisons read as redirection
    In a let expression ngspice reads ``<`` and ``>`` as file redirection, so
    the settling bench's time window was empty. The benches use ``lt``,
    ``gt`` and ``ge``.
+
+Placement model and logic
+-------------------------
+
+Forty op-amp followers from zero
+   The model's first cells run held forty op-amps as followers beside the unit
+   sinks and resistors. Started from zero they needed dynamic gmin stepping,
+   about 18 s for each operating point, so one run of the model took two
+   minutes. A single pilot follower now sits in the cells run, and the forty
+   copies run in a deck of their own with the pilot's net voltages as
+   nodesets. That deck solves in about 4 s.
+
+Noise operating point at slow
+   The noise deck first set full scale and solved from zero. At slow one
+   mismatch sample stayed in gmin and source stepping for more than eight
+   minutes. The deck now starts at code 0 as the DC benches do, reaches full
+   scale from that start point's nodesets, and captures the full-scale point
+   again before the noise analysis, which finds an operating point of its own.
+
+Output noise band
+   Over 1 Hz to 1 MHz the output current noise at full scale is 5.2 nA at tt,
+   mostly the thermal noise of the unit sinks and the degeneration. Drawn on
+   each code it adds about 0.17 LSB to the worst INL, which a static trim
+   current never shows. The model draws the noise of 1 Hz to 10 kHz (1.1 nA at
+   tt) and prints the 1 MHz figure beside it.
+
+A seed after the header does not draw again
+   A second ``.option seed`` placed after the corner's header left every
+   delvto unchanged, because the mismatch is drawn when the netlist is read.
+   Each agreement copy gets a copy of the header with a seed line of its own.
+
+Drawn values read one by one
+   Reading 550 drawn values of a copy with one let and echo each took 6 s.
+   One print line of forty probes reads them all in 0.8 s.
+
+Agreement copies start from zero
+   Each copy of the core first stepped from zero to its start point for about
+   10 s. The copies after the first start from the first copy's start point.
+
+A pair moved within the resistor row
+   Under a 1 % gradient across the array, swapping two resistors of
+   different branches within the row, or putting one branch's pair side by
+   side at the row's end, moves the MSB-segment INL by at most 0.08 LSB,
+   because the row spans only 60 um of the array's 274 um. The planted fault
+   therefore moves a pair out of the row, above the cascodes.

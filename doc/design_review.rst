@@ -34,8 +34,10 @@ every code outside CI, and the headroom section of the plan was changed
      - Pair of about 2000 um2 each and a load with gm at most 0.3 of the
        pair's, for 0.15 mV one sigma. The model applies the op-amp draw
        through G(code).
-     - ``make dr2`` (offset sigma of separately drawn op-amps). The model's
-       inl_yield row comes with the model.
+     - ``make dr2`` (offset sigma of separately drawn op-amps), inl_yield
+       (the model draws the offset from forty op-amps at each corner), and the
+       pytest case of 1 mV alone (1.09 LSB INL at code 43, 0.42 LSB DNL at
+       127 to 128).
    * - DR3
      - 15 um2 units at the headroom operating point give 0.12 % a branch and a
        carry sigma of 0.27 LSB.
@@ -71,12 +73,16 @@ every code outside CI, and the headroom section of the plan was changed
        the model agreement row.
      - moderate
      - Paired comparison, copy by copy and carry by carry.
-     - model_agreement, which comes with the model.
+     - model_agreement (20 copies of the core at each of two samples, the
+       model fed with each copy's drawn unit, resistor and offset values),
+       and pytest cases of a model fed its own draws and of a planted
+       0.2 LSB bias.
    * - DR8
      - A gradient sampled at four angles reads as low as 0.924 of the worst.
      - moderate
      - Gradients along x and y, worst sqrt(INLx^2 + INLy^2).
-     - gradient_inl, which comes with the model.
+     - gradient_inl, the pytest case of an offset at 22.5 degrees, and the
+       planted resistor pair off the centroid.
    * - DR9
      - The ladder feed headroom is tightest at slow_hot, not at the cold
        corner.

@@ -67,6 +67,26 @@ set cascode_bounds [device msb_cascode sg13g2::sg13_hv_nmos w 10 l 1 nf 16 m 1 t
     viasrc 0 viadrn 0 viagate 0 doports 0]
 set resistor_bounds [device msb_rppd sg13g2::rppd w 2 l 231.2 m 1 bar 0 guard 0 doports 0]
 
+# Measure the unit from its bounds, which are its diffusion in x and its gate poly in y. The PCell centres
+# its contact columns and its gate contacts 0.15 um inside them.
+lassign $unit_bounds unit_left unit_bottom unit_right unit_top
+set column_x [expr {$unit_right - 0.15}]
+set column_inner [expr {$column_x - 0.13}]
+set column_outer [expr {$column_x + 0.13}]
+set gate_contact_y [expr {$unit_bottom + 0.15}]
+set column_bottom [expr {$gate_contact_y + 0.29}]
+set drain_contact_y [expr {$unit_top - 0.575}]
+set source_contact_y [expr {$unit_bottom + 0.775}]
+
+# Stagger a mirrored row's stubs from those of the row across each channel. The drain and source stubs move
+# inside the contact columns, and outside them on a unit too short to keep them clear of the gate stubs.
+set stagger 1.5
+if {$column_x >= 2 * $stagger} {
+    set mirrored_stub_x [expr {$column_x - $stagger}]
+} else {
+    set mirrored_stub_x [expr {$column_x + $stagger}]
+}
+
 load msb_array -force
 cellname delete scratch
 
@@ -116,10 +136,11 @@ foreach unit $units {
 
     # Tie a dummy's gate, source and drain to the substrate tap on its left
     if {$branch == 0} {
-        rect metal1 [expr {$x - 4.32}] [expr {$y + $side * -2.705}] [expr {$x + 4.32}] [expr {$y + $side * -2.545}]
-        rect metal1 [expr {$x - 4.32}] [expr {$y + $side * -2.705}] [expr {$x - 4.06}] [expr {$y + $side * -2.335}]
-        rect metal1 [expr {$x + 4.06}] [expr {$y + $side * -2.705}] [expr {$x + 4.32}] [expr {$y + $side * -2.335}]
-        rect metal1 [expr {$x - 5.5}] [expr {$y + $side * -1.0}] [expr {$x - 4.06}] [expr {$y + $side * -0.6}]
+        set bar_bottom [expr {$y + $side * ($gate_contact_y - 0.08)}]
+        rect metal1 [expr {$x - $column_outer}] $bar_bottom [expr {$x + $column_outer}] [expr {$y + $side * ($gate_contact_y + 0.08)}]
+        rect metal1 [expr {$x - $column_outer}] $bar_bottom [expr {$x - $column_inner}] [expr {$y + $side * $column_bottom}]
+        rect metal1 [expr {$x + $column_inner}] $bar_bottom [expr {$x + $column_outer}] [expr {$y + $side * $column_bottom}]
+        rect metal1 [expr {$x - $pitch / 2}] [expr {$y + $side * -1.0}] [expr {$x - $column_inner}] [expr {$y + $side * -0.6}]
         continue
     }
 
@@ -132,21 +153,23 @@ foreach unit $units {
     set gate_track_y [source_track $source_mid 9]
 
     # Drop vias on drain, source and gate
-    set drain_via_y [expr {$y + $side * 2.2}]
-    set source_via_y [expr {$y - $side * 2.0}]
-    set gate_via_y [expr {$y - $side * 2.625}]
-    cut via1 [expr {$x + 4.19}] $drain_via_y
-    cut via1 [expr {$x - 4.19}] $source_via_y
+    set drain_via_x [expr {$x + $column_x}]
+    set source_via_x [expr {$x - $column_x}]
+    set drain_via_y [expr {$y + $side * $drain_contact_y}]
+    set source_via_y [expr {$y + $side * $source_contact_y}]
+    set gate_via_y [expr {$y + $side * $gate_contact_y}]
+    cut via1 $drain_via_x $drain_via_y
+    cut via1 $source_via_x $source_via_y
     cut via1 $x $gate_via_y
     rect metal1 [expr {$x - 0.2}] [expr {$gate_via_y - 0.15}] [expr {$x + 0.2}] [expr {$gate_via_y + 0.15}]
 
     # Run stubs to the tracks. The two rows of a channel use offset stubs, so that they never meet.
     if {$orient eq "N"} {
-        set drain_stub_x [expr {$x + 4.19}]; set source_stub_x [expr {$x - 4.19}]; set gate_stub_x $x
+        set drain_stub_x $drain_via_x; set source_stub_x $source_via_x; set gate_stub_x $x
     } else {
-        set drain_stub_x [expr {$x + 2.69}]; set source_stub_x [expr {$x - 2.69}]; set gate_stub_x [expr {$x + 1.5}]
-        wire metal2 [expr {$x + 4.19}] $drain_via_y $drain_stub_x $drain_via_y
-        wire metal2 [expr {$x - 4.19}] $source_via_y $source_stub_x $source_via_y
+        set drain_stub_x [expr {$x + $mirrored_stub_x}]; set source_stub_x [expr {$x - $mirrored_stub_x}]; set gate_stub_x [expr {$x + $stagger}]
+        wire metal2 $drain_via_x $drain_via_y $drain_stub_x $drain_via_y
+        wire metal2 $source_via_x $source_via_y $source_stub_x $source_via_y
         wire metal2 $x $gate_via_y $gate_stub_x $gate_via_y
     }
     wire metal2 $drain_stub_x $drain_via_y $drain_stub_x $drain_track_y

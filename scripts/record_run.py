@@ -49,6 +49,9 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
 
+    # name the commit that the run starts from
+    started_at = commit()
+
     # run the bench at every corner in one signoff sim call
     command = ["signoff", "sim", args.config, args.bench, "--corner", args.corners,
                "--out", f"build/runs/{args.name}", "-j", str(args.jobs)]
@@ -64,7 +67,7 @@ def main():
     status = "signoff sim finished" if result.returncode == 0 else f"FAILED with exit code {result.returncode}"
     record = [f"Run {args.name}", "=" * (4 + len(args.name)), "",
               f"Command: ``make`` target running ``{' '.join(command)}``", "",
-              f"Commit: {commit()}", "", f"Result: {status}.", "", "::", ""]
+              f"Commit: {started_at}", "", f"Result: {status}.", "", "::", ""]
     record += [f"   {line}" for line in printed + result.stderr.strip().splitlines()[-5:]]
     record.append("")
     tails = sample_tails(ROOT / "build" / "runs" / args.name)

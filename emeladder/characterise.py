@@ -1,0 +1,418 @@
+"""ngspice runs that give the placement model its parameters."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+from emeladder import model
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+UNIT_COPIES = 256
+BRANCH_RESISTOR_COPIES = 128
+LADDER_RESISTOR_COPIES = 128
+OPAMP_COPIES = 40
+# a static trim current is read through the sensor path's bandwidth; 1 MHz is printed too
+NOISE_BAND = (1.0, 1e4)
+WIDE_BAND = (1.0, 1e6)
+CORE_PORTS = "VDD VDDD 0 IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6"
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or printed less than expected."""
+
+
+def environment():
+    """What signoff gives a command bench, refusing a run without it."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names} | {"SIGNOFF_SEED": os.environ.get("SIGNOFF_SEED", "")}
+
+
+def write_spiceinit(folder):
+    """Give ngspice the kit's compiled models and one thread in the run folder."""
+    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_ngspice(folder, name, deck):
+    """Run one deck in the folder and return its value lines and printed probes, by name."""
+    folder = pathlib.Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    print(f"characterise: running {path.name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE):
+            raise SimulationError(f"{name}: {line.strip()}")
+    values = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].startswith("@") and words[1] == "=":
+            try:
+                values[words[0]] = float(words[2])
+            except ValueError as error:
+                raise SimulationError(f"{name}: unparsed line {line!r}") from error
+        elif words and words[0] == "value":
+            try:
+                name_word, number = words[1:]
+                values[name_word] = float(number)
+            except ValueError as error:
+                raise SimulationError(f"{name}: unparsed line {line!r}") from error
+    if "done" not in values:
+        raise SimulationError(f"{name}: the run stopped before its end, see {name}.log")
+    return values
+
+
+def subcircuit_lines(netlist, name):
+    """Device lines of one subcircuit of a netlist, continuation lines joined."""
+    lines, inside = [], False
+    text = pathlib.Path(netlist).read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+            continue
+        if inside and words[0].lower() == ".ends":
+            return lines
+        if inside and not words[0].startswith("*"):
+            lines.append(words)
+    raise SimulationError(f"no subcircuit {name} in {netlist}")
+
+
+def parameters_of(words):
+    return {word.split("=", 1)[0].lower(): word.split("=", 1)[1] for word in words if "=" in word}
+
+
+def array_devices(netlist):
+    """The working unit sinks and branch resistors of msb_array, by branch."""
+    units, resistors = [], []
+    for words in subcircuit_lines(netlist, "msb_array"):
+        nodes = [word for word in words[1:] if "=" not in word]
+        kind = nodes[-1] if nodes else ""
+        if kind == "sg13_hv_nmos" and nodes[1] == "VBN":
+            match = re.fullmatch(r"s([1-8])", nodes[2])
+            if not match:
+                raise SimulationError(f"unit {words[0]} has its source on {nodes[2]}")
+            units.append((words[0], int(match.group(1)), parameters_of(words)))
+        elif kind == "rppd" and nodes[0] != "VSS":
+            match = re.fullmatch(r"s([1-8])", nodes[0])
+            if not match:
+                raise SimulationError(f"resistor {words[0]} ends on {nodes[0]}")
+            resistors.append((words[0], int(match.group(1)), parameters_of(words)))
+    counts = [sum(1 for unit in units if unit[1] == branch) for branch in range(1, 9)]
+    if counts != [model.UNITS_PER_BRANCH] * model.BRANCHES:
+        raise SimulationError(f"msb_array units per branch are {counts}")
+    counts = [sum(1 for resistor in resistors if resistor[1] == branch) for branch in range(1, 9)]
+    if counts != [model.RESISTORS_PER_BRANCH] * model.BRANCHES:
+        raise SimulationError(f"msb_array resistors per branch are {counts}")
+    return units, resistors
+
+
+def geometry(parameters, keys):
+    return " ".join(f"{key}={parameters[key]}" for key in keys if key in parameters)
+
+
+def ladder_geometry(netlist):
+    for words in subcircuit_lines(netlist, "rr_ladder"):
+        if words[0].upper() == "XRLA0":
+            return geometry(parameters_of(words), ["w", "l", "m", "b"])
+    raise SimulationError("rr_ladder has no XRLA0")
+
+
+def cells_deck(header, netlist):
+    """Bias, one array held as in the core, and many copies of each matched device."""
+    units, resistors = array_devices(netlist)
+    unit = geometry(units[0][2], ["w", "l", "ng"])
+    resistor = geometry(resistors[0][2], ["w", "l", "b"])
+    ladder = ladder_geometry(netlist)
+    lines = [
+        "emeladder model: unit sink, resistors, op-amp and ladder switches",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/benches/fixtures.spice",
+        "Vvdd VDD 0 {vdd}",
+        "Vvddd VDDD 0 {vddd}",
+        "Xiref IREF 0 iref_source",
+        "Xbias VDD 0 IREF VBN VBC VBP XR bias_mirror",
+        "",
+        "* one array, thermometer branches at 1.0 V and the feed at the reference unit drain",
+        "Exr xr_copy 0 XR 0 1",
+        "Vfeed LF xr_copy 0",
+        "Vbranches OB 0 1.0",
+        "Xarray 0 VBN VBC OB OB OB OB OB OB OB LF msb_array",
+        "",
+        "* unit sinks at the array's unit drain and source voltages",
+        "Vunit_drain UD 0 0.43",
+        "Vunit_source US 0 0.19",
+        f"Xnominal UD VBN US 0 sg13_hv_nmos {unit} mm_ok=0",
+    ]
+    lines += [f"Xu{index} UD VBN US 0 sg13_hv_nmos {unit}" for index in range(UNIT_COPIES)]
+    lines += ["", "* branch resistors from the branch source to ground", "Vbranch_source BS 0 0.19"]
+    lines += [f"Xr{index} BS 0 0 rppd {resistor}" for index in range(BRANCH_RESISTOR_COPIES)]
+    lines += ["", "* ladder resistors a leg's drop above the dump bus level",
+              "Eladder_low LL 0 XR 0 1", "Vladder_drop LH LL 0.05"]
+    lines += [f"Xl{index} LH LL 0 rppd {ladder}" for index in range(LADDER_RESISTOR_COPIES)]
+    lines += ["", "* one op-amp as a follower at the dump bus level, whose nets seed the op-amp run",
+              "Ecm_low CML 0 XR 0 1", "Vcm CM CML 0.1", "Xpilot VDD 0 VBP CM PILOT PILOT opamp"]
+    lines += [
+        "",
+        "* two ladders with their leg switches, every leg on in one and off in the other,",
+        "* NODE and DUMPBUS held at the dump bus level",
+        "Vlegs_on legs_on 0 {vddd}",
+        "Enode NODE 0 CM 0 1",
+        "Edump DUMPB 0 CM 0 1",
+    ]
+    for state, legs in (("on", "legs_on"), ("off", "0")):
+        lines += [f"Ifeed_{state} TOP_{state} 0 12.8u",
+                  f"Xladder_{state} VDD 0 TOP_{state} " + " ".join(f"L{bit}_{state}" for bit in range(model.LADDER_BITS))
+                  + " DUMPB rr_ladder"]
+        lines += [f"Xleg{bit}_{state} VDD VDDD 0 {legs} L{bit}_{state} NODE DUMPB steer_leg"
+                  for bit in range(model.LADDER_BITS)]
+
+    control = [
+        ".option method=gear reltol=1e-4",
+        ".control",
+        "op",
+        "alter vunit_drain dc = v(xarray.x1)",
+        "alter vunit_source dc = v(xarray.s1)",
+        "alter vbranch_source dc = v(xarray.s1)",
+        "op",
+        "echo value unit_drain_v $&v(xarray.x1)",
+        "echo value unit_source_v $&v(xarray.s1)",
+        "let ratio = @n.xnominal.nsg13_hv_nmos[gm] / @n.xnominal.nsg13_hv_nmos[ids]",
+        "echo value gm_over_id $&ratio",
+        "let a = @n.xnominal.nsg13_hv_nmos[ids]",
+        "echo value nominal_unit_a $&a",
+    ]
+
+    # echo takes a vector, not an expression, so each value goes through let
+    for index in range(UNIT_COPIES):
+        control += [f"let a = @n.xu{index}.nsg13_hv_nmos[ids]",
+                    f"let d = @n.xu{index}.nsg13_hv_nmos[delvto]",
+                    f"let f = @n.xu{index}.nsg13_hv_nmos[factuo]",
+                    f"echo value unit_current_{index} $&a",
+                    f"echo value unit_delvto_{index} $&d",
+                    f"echo value unit_factuo_{index} $&f"]
+    for index in range(BRANCH_RESISTOR_COPIES):
+        control += [f"let r = @n.xr{index}.nr1[r_dc]", f"echo value branch_resistor_{index} $&r"]
+    for index in range(LADDER_RESISTOR_COPIES):
+        control += [f"let r = @n.xl{index}.nr1[r_dc]", f"echo value ladder_resistor_{index} $&r"]
+    control += [f"echo value pilot_{net} $&v(xpilot.{net})" for net in OPAMP_NETS]
+    control += ["echo value pilot_out $&v(pilot)", "echo value common_mode $&v(cm)"]
+    control += ladder_switch_lines("on") + ladder_switch_lines("off")
+    control += ["echo value done 1", ".endc", ".end", ""]
+    return "\n".join(lines + [""] + control)
+
+
+OPAMP_NETS = ["tail", "d1", "out1", "cz"]
+
+
+def opamp_deck(header, netlist, pilot):
+    """Op-amps as followers at the dump bus level, each started from the pilot's nets.
+
+    Forty followers started from zero need gmin stepping, which costs some 20 s an
+    operating point, so every copy gets the pilot's voltages as nodesets.
+    """
+    lines = [
+        "emeladder model: op-amp offsets",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/benches/fixtures.spice",
+        "Vvdd VDD 0 {vdd}",
+        "Xiref IREF 0 iref_source",
+        "Xbias VDD 0 IREF VBN VBC VBP XR bias_mirror",
+        "Ecm_low CML 0 XR 0 1",
+        "Vcm CM CML 0.1",
+    ]
+    for index in range(OPAMP_COPIES):
+        lines.append(f"Xo{index} VDD 0 VBP CM O{index} O{index} opamp")
+        lines.append(f".nodeset v(o{index})={pilot['out']:.6g} "
+                     + " ".join(f"v(xo{index}.{net})={pilot[net]:.6g}" for net in OPAMP_NETS))
+    lines += [".option method=gear reltol=1e-4", ".control", "op"]
+    for index in range(OPAMP_COPIES):
+        lines += [f"let o = v(o{index}) - v(cm)", f"echo value opamp_offset_{index} $&o"]
+    lines += ["echo value done 1", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ladder_switch_lines(state):
+    """Each switch's resistance as its drop over the current of the resistor in series."""
+    lines = []
+    ladder = f"xladder_{state}"
+    for bit in range(model.LADDER_BITS):
+        target = "node" if state == "on" else "dumpb"
+        lines += [f"let i = abs(@n.{ladder}.xrlb{bit}.nr1[ibody])",
+                  f"let r = (v({target}) - v(l{bit}_{state})) / i",
+                  f"echo value leg_switch_{state}_{bit} $&r"]
+    if state == "on":
+        for bit in range(model.LADDER_BITS - 1):
+            lines += [f"let i = abs(@n.{ladder}.xrs{bit}.nr1[ibody])",
+                      f"let r = (v({ladder}.n{bit}) - v({ladder}.a{bit})) / i",
+                      f"echo value arm_switch_{bit} $&r"]
+        lines += [f"let i = abs(@n.{ladder}.xrt1.nr1[ibody])",
+                  f"let r = (v(dumpb) - v({ladder}.td)) / i",
+                  "echo value termination_switch $&r"]
+    return lines
+
+
+def series(values, prefix, count):
+    try:
+        return np.array([values[f"{prefix}_{index}"] for index in range(count)])
+    except KeyError as error:
+        raise SimulationError(f"missing value {error.args[0]}") from error
+
+
+def relative_sigma(samples):
+    return float(np.std(samples, ddof=1) / np.mean(samples))
+
+
+def unit_fit(values):
+    """Unit current against its drawn threshold shift and mobility factor, by least squares."""
+    current = series(values, "unit_current", UNIT_COPIES)
+    delvto = series(values, "unit_delvto", UNIT_COPIES)
+    factuo = series(values, "unit_factuo", UNIT_COPIES)
+    error = current / current.mean() - 1
+    basis = np.column_stack([np.ones_like(delvto), delvto, factuo - 1])
+    coefficients, *_ = np.linalg.lstsq(basis, error, rcond=None)
+    return float(np.std(error, ddof=1)), float(coefficients[1]), float(coefficients[2])
+
+
+def parameters_from(values, noise_current=0.0):
+    """The model's parameters from one cells run and one noise run."""
+    unit_sigma, _, _ = unit_fit(values)
+    ladder = series(values, "ladder_resistor", LADDER_RESISTOR_COPIES)
+    offsets = series(values, "opamp_offset", OPAMP_COPIES)
+    legs_on = series(values, "leg_switch_on", model.LADDER_BITS)
+    legs_off = series(values, "leg_switch_off", model.LADDER_BITS)
+    arms = series(values, "arm_switch", model.LADDER_BITS - 1)
+    source = values["unit_source_v"]
+    return model.Parameters(
+        branch_current=12.8e-6,
+        degeneration=values["gm_over_id"] * source,
+        unit_sigma=unit_sigma,
+        branch_resistor_sigma=relative_sigma(series(values, "branch_resistor", BRANCH_RESISTOR_COPIES)),
+        ladder_resistance=float(ladder.mean()),
+        ladder_resistor_sigma=relative_sigma(ladder),
+        leg_switch=float(legs_on.mean()),
+        dump_switch=float(legs_off.mean()),
+        arm_switch=float(arms.mean()),
+        termination_switch=values["termination_switch"],
+        offset_mean=float(offsets.mean()),
+        offset_sigma=float(np.std(offsets, ddof=1)),
+        noise_current=noise_current,
+    )
+
+
+def core_lines(header, netlist, pin=0.8):
+    """The analog core with its bench fixtures, its switch lines and its nodesets."""
+    return [
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/benches/fixtures.spice",
+        f".include {ROOT}/benches/code_inputs.spice",
+        f".include {ROOT}/spice/emeladder_core.spice",
+        "Vvdd VDD 0 {vdd}",
+        "Vvddd VDDD 0 {vddd}",
+        "Xiref IREF 0 iref_source",
+        f".param pin={pin} drive={pin}",
+        "Vload load_drive 0 {drive}",
+        f"Xdut {CORE_PORTS} emeladder_core",
+        f".include {ROOT}/build/bench/core_nodesets.spice",
+    ]
+
+
+LATCHES = ([(f"xsteer{line}", f"T{line}") for line in range(1, 8)]
+           + [(f"xleg{bit}", f"B{bit}") for bit in range(model.LADDER_BITS)])
+
+
+def latch_check_lines(name):
+    """Count the latches that do not hold their switch line, as value NAME."""
+    lines = ["let wrong = 0"]
+    lines += [f"let wrong = wrong + ((v(xdut.xloop.{cell}.gon) gt v(VDD) / 2) ne (v({line}) gt v(VDDD) / 2))"
+              for cell, line in LATCHES]
+    return lines + [f"echo value {name} $&wrong"]
+
+
+def set_code_lines(code):
+    """Switch lines and latch nodesets of one code, applied by reset."""
+    lines = []
+    for line in range(1, 8):
+        lines.append(f"alterparam t{line}={int(code // model.LADDER_CODES >= line)}")
+    for bit in range(model.LADDER_BITS):
+        lines.append(f"alterparam b{bit}={(code >> bit) & 1}")
+    return lines
+
+
+def noise_deck(header, netlist):
+    """Output current noise at full scale with the pin at 0.8 V, through a noiseless 1 kOhm."""
+    lines = ["emeladder model: output current noise at full scale"]
+    lines += core_lines(header, netlist)
+    lines += ["Rsense load_drive IOUT 1k noisy=0", "Cpin IOUT 0 5p"]
+    # start at code 0, as the DC benches do, then reach full scale from that start
+    # point's nodesets. The noise analysis finds its own operating point, so it
+    # starts from a capture of the full-scale one.
+    lines += [
+        ".control",
+        "op",
+        ".endc",
+        f".include {ROOT}/build/bench/core_nodesets_low.spice",
+        ".control",
+    ]
+    lines += set_code_lines(1023)
+    lines += [
+        "alterparam drive=0.9023",
+        "reset",
+        "op",
+        ".endc",
+        f".include {ROOT}/build/bench/core_nodesets_low.spice",
+        ".control",
+        "reset",
+        "alter vload ac = 1",
+        "op",
+        "let regulation = abs(v(xdut.xloop.node) - v(xdut.xloop.dumpbus))",
+        "echo value regulation_v $&regulation",
+    ]
+    lines += latch_check_lines("latch_errors")
+    lines += [
+        f"noise v(IOUT) vload dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
+        "let current_noise = onoise_total / 1k",
+        "echo value noise_current_a $&current_noise",
+        f"noise v(IOUT) vload dec 20 {WIDE_BAND[0]:g} {WIDE_BAND[1]:g}",
+        "let current_noise = onoise_total / 1k",
+        "echo value wide_noise_current_a $&current_noise",
+        "echo value done 1",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def characterise(folder, header, netlist, with_noise=True):
+    """Run the cells and noise decks in a folder and return the model's parameters."""
+    write_spiceinit(folder)
+    values = run_ngspice(folder, "cells", cells_deck(header, netlist))
+    pilot = {net: values[f"pilot_{net}"] for net in OPAMP_NETS + ["out"]}
+    values |= run_ngspice(folder, "opamps", opamp_deck(header, netlist, pilot))
+    noise = 0.0
+    if with_noise:
+        result = run_ngspice(folder, "noise", noise_deck(header, netlist))
+        if result["regulation_v"] > 1e-3 or result["latch_errors"]:
+            raise SimulationError(f"noise: NODE is off by {result['regulation_v']:.3g} V with "
+                                  f"{result['latch_errors']:g} latch errors at full scale")
+        noise = result["noise_current_a"]
+        if not np.isfinite(noise) or noise < 0:
+            raise SimulationError(f"noise: output current noise {noise} is not a positive number")
+    return parameters_from(values, noise), values

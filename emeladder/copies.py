@@ -1,0 +1,121 @@
+"""Copies of the analog core drawn by ngspice, and the model fed with what each drew."""
+
+import pathlib
+import re
+
+import numpy as np
+
+from emeladder import characterise, model
+
+
+def copy_header(header, folder, copy, seed):
+    """The corner's header with a seed of the copy's own, so that each copy draws anew."""
+    text = pathlib.Path(header).read_text()
+    text, count = re.subn(r"^\.option seed=\d+\s*$", f".option seed={seed}", text, flags=re.MULTILINE)
+    if count != 1:
+        raise characterise.SimulationError(f"{header}: expected one seed line, found {count}")
+    path = pathlib.Path(folder) / f"header_copy{copy}.spice"
+    path.write_text(text)
+    return path
+
+
+def captured_nets():
+    """The nets that the low pin end's capture block records, by parameter."""
+    path = characterise.ROOT / "build" / "bench" / "core_nodesets_low.spice"
+    nets = re.findall(r"^alterparam (low\d+)=\$&v\(([^)]+)\)$", path.read_text(), flags=re.MULTILINE)
+    if not nets:
+        raise characterise.SimulationError(f"{path} captures no net")
+    return nets
+
+
+def unit_probe(name, parameter):
+    return f"@n.xdut.xloop.xarray.{name.lower()}.nsg13_hv_nmos[{parameter}]"
+
+
+def resistor_probe(name):
+    return f"@n.xdut.xloop.xarray.{name.lower()}.nr1[r_dc]"
+
+
+def ladder_probe(name):
+    return f"@n.xdut.xloop.xladder.x{name.lower()}.nr1[r_dc]"
+
+
+def copy_deck(header, netlist, units, resistors, codes, start=None):
+    """One copy of the core at some codes, then every drawn value of its array and ladder.
+
+    The first copy finds its start point from zero. The others start from the first
+    copy's, which saves the gmin stepping of a start from zero.
+    """
+    lines = ["emeladder model: one copy of the analog core, code by code"]
+    lines += characterise.core_lines(header, netlist)
+    lines += ["Xload IOUT load_drive 0 pin_load", ".option method=gear reltol=1e-4", ".control"]
+    if start:
+        lines += [f"alterparam {name}={value:.9g}" for name, value in start.items()] + ["reset"]
+    lines += ["op"]
+    lines += [f"echo value start_{name} $&v({net})" for name, net in captured_nets()]
+    lines += [".endc", f".include {characterise.ROOT}/build/bench/core_nodesets_low.spice", ".control"]
+    for code in codes:
+        lines += characterise.set_code_lines(code)
+        lines += [f"alterparam drive={0.8 + code * 100e-9 * 1e3:.6f}", "reset", "op"]
+        lines += [f"let current = (v(load_drive) - v(IOUT)) / 1k",
+                  f"echo value current_{code} $&current",
+                  "let offset = v(xdut.xloop.node) - v(xdut.xloop.dumpbus)",
+                  f"echo value offset_{code} $&offset"]
+        lines += characterise.latch_check_lines(f"wrong_{code}")
+
+    # drawn values of this copy, forty to a print line, which reads them far faster than one by one
+    probes = [probe for name, _, _ in units for probe in (unit_probe(name, "delvto"), unit_probe(name, "factuo"))]
+    probes += [resistor_probe(name) for name, _, _ in resistors]
+    probes += [ladder_probe(name) for name in model.LADDER_RESISTORS]
+    lines += ["print " + " ".join(probes[first:first + 40]) for first in range(0, len(probes), 40)]
+    lines += ["echo value done 1", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_copy(folder, header, netlist, units, resistors, codes, copy, seed, start=None):
+    """Simulate one copy with its own seed and check that every point holds its code."""
+    copy_path = copy_header(header, folder, copy, seed)
+    values = characterise.run_ngspice(folder, f"copy{copy}", copy_deck(copy_path, netlist, units, resistors,
+                                                                         codes, start))
+    wrong = sum(values[f"wrong_{code}"] for code in codes)
+    regulation = max(abs(values[f"offset_{code}"]) for code in codes)
+    if wrong or regulation > 1e-3:
+        raise characterise.SimulationError(f"copy {copy}: {wrong:g} latch errors, NODE off by {regulation:.3g} V")
+    return values
+
+
+def start_point(values):
+    """The start point that a copy found, to seed the next copies."""
+    return {name: values[f"start_{name}"] for name, _ in captured_nets()}
+
+
+def fed_currents(values, codes, units, resistors, parameters, slope, mobility):
+    """The model's 1024 currents for the values that one copy drew."""
+    placement = model.Placement(
+        unit_branch=np.array([branch for _, branch, _ in units]),
+        unit_xy=np.zeros((len(units), 2)),
+        resistor_branch=np.array([branch for _, branch, _ in resistors]),
+        resistor_xy=np.zeros((len(resistors), 2)),
+        resistor_names=[name for name, _, _ in resistors],
+    )
+    try:
+        delvto = np.array([values[unit_probe(name, "delvto")] for name, _, _ in units])
+        factuo = np.array([values[unit_probe(name, "factuo")] for name, _, _ in units])
+        branch_resistors = np.array([values[resistor_probe(name)] for name, _, _ in resistors])
+        ladder = np.array([values[ladder_probe(name)] for name in model.LADDER_RESISTORS])
+    except KeyError as error:
+        raise characterise.SimulationError(f"the copy printed no {error.args[0]}") from error
+
+    fed = model.Parameters(**vars(parameters))
+    fed.ladder_resistance = float(ladder.mean())
+    draw = model.Draw(
+        unit_error=slope * delvto + mobility * (factuo - 1),
+        resistor_error=branch_resistors / branch_resistors.mean() - 1,
+        ladder_error=ladder / ladder.mean() - 1,
+        offset=float(np.mean([values[f"offset_{code}"] for code in codes])),
+    )
+    return model.currents(placement, fed, draw)
+
+
+def measured_currents(values, codes):
+    return {code: values[f"current_{code}"] for code in codes}

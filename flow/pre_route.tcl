@@ -1,0 +1,4 @@
+# fill before detailed routing
+
+filler_placement $::env(FILL_CELLS)
+check_placement -verbose
