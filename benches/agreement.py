@@ -15,27 +15,17 @@ CODES = [0, 1023] + [code for carry in model.MSB_CARRIES for code in (carry - 1,
 
 
 def main():
-    settings = characterise.environment()
-    folder = pathlib.Path(settings["SIGNOFF_DIR"])
-    header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
-    units, resistors = characterise.array_devices(netlist)
-
-    # the model's sensitivities at this corner, from the cells run
-    parameters, values = characterise.characterise(folder, header, netlist, with_noise=False)
-    _, slope, mobility = characterise.unit_fit(values)
-    print(f"agreement: unit drive error = {slope:.4g} /V x delvto + {mobility:.4g} x (factuo - 1)", flush=True)
+    setup = copies.prepare()
 
     # each copy in a run of its own, seeded from the sample and the copy
-    sample = int(settings["SIGNOFF_SEED"] or 0)
     predictions, measurements = [], []
     start = None
     for copy in range(1, COPIES + 1):
-        seed = 100 * sample + copy
-        drawn = copies.run_copy(folder, header, netlist, units, resistors, CODES, copy, seed, start)
+        seed = 100 * setup.sample + copy
+        drawn = copies.run_copy(setup, CODES, copy, seed, start)
         start = start or copies.start_point(drawn)
         measured = model.msb_carry_dnl(copies.measured_currents(drawn, CODES))
-        predicted = model.msb_carry_dnl(copies.fed_currents(drawn, CODES, units, resistors, parameters,
-                                                            slope, mobility))
+        predicted = model.msb_carry_dnl(copies.fed_currents(setup, drawn, CODES))
         predictions.append(predicted)
         measurements.append(measured)
         print(f"agreement: copy {copy} seed {seed}: transistors "

@@ -45,9 +45,9 @@ let latch_errors = 0
 let rc_vds_min = 10
 let top_x_max = 0
 
-* end points first, then the ladder bits and top carries at thermometer 0, each
+* end points first, then the ladder top carries at thermometer 0, each
 * MSB carry, and the ladder top carries at thermometer 7
-compose codes values 0 1023 1 2 4 8 16 31 32 63 64 127 128 255 256 383 384 511 512 639 640 767 768 895 896 927 928 959 960
+compose codes values 0 1023 31 32 63 64 127 128 255 256 383 384 511 512 639 640 767 768 895 896 927 928 959 960
 foreach side 0 1
   let pin = 0.8 + $side * (supply - 1.6)
   echo "# code residual_from_code_x_100nA" > sweep_{$side}.txt

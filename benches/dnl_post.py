@@ -11,7 +11,6 @@ from emeladder import linearity  # noqa: E402
 
 MSB_CARRIES = [128, 256, 384, 512, 640, 768, 896]
 LADDER_CARRIES = [32, 64, 928, 960]
-LADDER_BITS = [1, 2, 4, 8, 16, 32, 64]
 
 # ngspice notes that mark an operating point found by a fallback
 FALLBACK_NOTES = ("Starting dynamic gmin stepping", "Starting true gmin stepping",
@@ -35,7 +34,6 @@ def main():
     fallbacks = count_fallbacks(log_path.read_text(errors="replace"))
 
     worst_dnl = None
-    worst_weight = 0.0
     zero_current = 0.0
     msb_mean = []
     for side, name in ((0, "low"), (1, "high")):
@@ -53,12 +51,6 @@ def main():
             worst_dnl = values[worst]
         zero_current = max(zero_current, abs(points[0]))
 
-        # each ladder bit alone against its weight in end-point LSB
-        step = linearity.lsb(points)
-        for bit in LADDER_BITS:
-            weight_error = (points[bit] - points[0]) / step - bit
-            print(f"dnl_post: pin {name}, ladder bit {bit}: {weight_error:+.4f} LSB")
-            worst_weight = max(worst_weight, abs(weight_error))
         mean = sum(values[carry] for carry in MSB_CARRIES) / len(MSB_CARRIES)
         msb_mean.append(mean)
         print(f"msb_carry_mean_{name}_lsb = {mean:+.4f}")
@@ -69,7 +61,6 @@ def main():
     print(f"fallbacks = {fallbacks}")
     print(f"carry_dnl_lsb = {abs(worst_dnl):.4f}")
     print(f"zero_current_na = {zero_current * 1e9:.3f}")
-    print(f"bit_weight_error_lsb = {worst_weight:.4f}")
 
 
 if __name__ == "__main__":

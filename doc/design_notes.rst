@@ -276,3 +276,13 @@ A pair moved within the resistor row
    side at the row's end, moves the MSB-segment INL by at most 0.08 LSB,
    because the row spans only 60 um of the array's 274 um. The planted fault
    therefore moves a pair out of the row, above the cascodes.
+
+CI time with the agreement bench
+   The agreement bench costs about 13 minutes of one core for each of its two
+   samples, because each copy resets and solves the core at 16 codes. To keep
+   the whole sign-off near 30 minutes on 8 cores, the dnl bench no longer
+   solves ladder codes 1, 2, 4, 8 and 16 at both pin ends, which it printed as
+   DC bit weights beside its rows. The project's row ladder_bit_weights reads
+   every ladder bit from the function bench at every corner, as before, and
+   the 200-seed carry tail (doc/runs/carry_tail.rst) still holds the DC bit
+   weights of the dnl bench before this change.

@@ -1,5 +1,6 @@
 """Copies of the analog core drawn by ngspice, and the model fed with what each drew."""
 
+import dataclasses
 import pathlib
 import re
 
@@ -72,11 +73,39 @@ def copy_deck(header, netlist, units, resistors, codes, start=None):
     return "\n".join(lines)
 
 
-def run_copy(folder, header, netlist, units, resistors, codes, copy, seed, start=None):
+@dataclasses.dataclass
+class Setup:
+    """A command bench's run folder, netlists, array devices and model sensitivities."""
+
+    folder: pathlib.Path
+    header: str
+    netlist: str
+    sample: int
+    units: list
+    resistors: list
+    parameters: model.Parameters
+    slope: float
+    mobility: float
+
+
+def prepare():
+    """Read what signoff gives the bench and run the cells for the model's sensitivities."""
+    settings = characterise.environment()
+    folder = pathlib.Path(settings["SIGNOFF_DIR"])
+    header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
+    units, resistors = characterise.array_devices(netlist)
+    parameters, values = characterise.characterise(folder, header, netlist, with_noise=False)
+    _, slope, mobility = characterise.unit_fit(values)
+    print(f"copies: unit drive error = {slope:.4g} /V x delvto + {mobility:.4g} x (factuo - 1)", flush=True)
+    return Setup(folder, header, netlist, int(settings["SIGNOFF_SEED"] or 0), units, resistors, parameters,
+                 slope, mobility)
+
+
+def run_copy(setup, codes, copy, seed, start=None):
     """Simulate one copy with its own seed and check that every point holds its code."""
-    copy_path = copy_header(header, folder, copy, seed)
-    values = characterise.run_ngspice(folder, f"copy{copy}", copy_deck(copy_path, netlist, units, resistors,
-                                                                         codes, start))
+    copy_path = copy_header(setup.header, setup.folder, copy, seed)
+    deck = copy_deck(copy_path, setup.netlist, setup.units, setup.resistors, codes, start)
+    values = characterise.run_ngspice(setup.folder, f"copy{copy}", deck)
     wrong = sum(values[f"wrong_{code}"] for code in codes)
     regulation = max(abs(values[f"offset_{code}"]) for code in codes)
     if wrong or regulation > 1e-3:
@@ -89,8 +118,9 @@ def start_point(values):
     return {name: values[f"start_{name}"] for name, _ in captured_nets()}
 
 
-def fed_currents(values, codes, units, resistors, parameters, slope, mobility):
+def fed_currents(setup, values, codes):
     """The model's 1024 currents for the values that one copy drew."""
+    units, resistors = setup.units, setup.resistors
     placement = model.Placement(
         unit_branch=np.array([branch for _, branch, _ in units]),
         unit_xy=np.zeros((len(units), 2)),
@@ -106,10 +136,10 @@ def fed_currents(values, codes, units, resistors, parameters, slope, mobility):
     except KeyError as error:
         raise characterise.SimulationError(f"the copy printed no {error.args[0]}") from error
 
-    fed = model.Parameters(**vars(parameters))
+    fed = model.Parameters(**vars(setup.parameters))
     fed.ladder_resistance = float(ladder.mean())
     draw = model.Draw(
-        unit_error=slope * delvto + mobility * (factuo - 1),
+        unit_error=setup.slope * delvto + setup.mobility * (factuo - 1),
         resistor_error=branch_resistors / branch_resistors.mean() - 1,
         ladder_error=ladder / ladder.mean() - 1,
         offset=float(np.mean([values[f"offset_{code}"] for code in codes])),

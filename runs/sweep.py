@@ -14,29 +14,23 @@ CODES = list(range(model.CODES))
 
 
 def main():
-    settings = characterise.environment()
-    folder = pathlib.Path(settings["SIGNOFF_DIR"])
-    header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
-    units, resistors = characterise.array_devices(netlist)
+    setup = copies.prepare()
 
-    # the model's sensitivities, then one copy at every code
-    parameters, values = characterise.characterise(folder, header, netlist, with_noise=False)
-    _, slope, mobility = characterise.unit_fit(values)
-    seed = int(settings["SIGNOFF_SEED"] or 0)
-    drawn = copies.run_copy(folder, header, netlist, units, resistors, CODES, 1, seed)
+    # one copy at every code, seeded from the sample
+    drawn = copies.run_copy(setup, CODES, 1, setup.sample)
     measured = copies.measured_currents(drawn, CODES)
-    predicted = copies.fed_currents(drawn, CODES, units, resistors, parameters, slope, mobility)
+    predicted = copies.fed_currents(setup, drawn, CODES)
 
     # linearity of both, and the table for the datasheet plot
     measured_dnl, measured_inl = linearity.dnl_inl(measured)
     model_dnl, model_inl = linearity.dnl_inl(enumerate(predicted))
-    with open(folder / "sweep.csv", "w") as handle:
+    with open(setup.folder / "sweep.csv", "w") as handle:
         handle.write("code,transistor_a,model_a,transistor_dnl_lsb,model_dnl_lsb,transistor_inl_lsb,model_inl_lsb\n")
         for code in CODES:
             dnl_pair = (measured_dnl[code - 1], model_dnl[code - 1]) if code else (0.0, 0.0)
             handle.write(f"{code},{measured[code]:.9e},{predicted[code]:.9e},{dnl_pair[0]:.5f},{dnl_pair[1]:.5f},"
                          f"{measured_inl[code]:.5f},{model_inl[code]:.5f}\n")
-    print(f"sweep: seed {seed}, table in sweep.csv")
+    print(f"sweep: seed {setup.sample}, table in sweep.csv")
     print(f"transistor_dnl_lsb = {np.abs(measured_dnl).max():.5g}")
     print(f"transistor_inl_lsb = {np.abs(measured_inl).max():.5g}")
     print(f"model_dnl_lsb = {np.abs(model_dnl).max():.5g}")

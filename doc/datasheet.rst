@@ -1,0 +1,134 @@
+emeladder datasheet
+===================
+
+emeladder is a 10-bit current-sink trim DAC for sensor-conditioning ASICs on
+IHP SG13G2. It sinks code x 100 nA, up to 102.3 uA at code 1023, into any node
+between 0.8 V and VDD - 0.8 V. It runs from 3.0 V to 3.6 V over -40 C to
+125 C and is monotonic without trim. The code is loaded through a 1.2 V update
+register, so all ten bits change together.
+
+The three MSBs switch seven equal thermometer branches of 12.8 uA into IOUT.
+The seven LSBs steer an R-2R ladder that is fed by an eighth branch of the same
+array, and a regulated cascode holds the ladder's output node at its dump bus.
+Every MSB carry therefore compares two branches of one common-centroid array,
+which is what keeps the carries small without trim.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 22 54
+
+   * - Port
+     - Direction
+     - Range
+     - Function
+   * - VDD
+     - supply
+     - 3.0 V to 3.6 V
+     - analog supply
+   * - VDDD
+     - supply
+     - 1.08 V to 1.32 V
+     - logic supply
+   * - VSS
+     - ground
+     - 0 V
+     - ground and substrate
+   * - IREF
+     - input
+     - about 1.1 V
+     - 10 uA reference current into the DAC
+   * - IOUT
+     - output
+     - 0.8 V to VDD - 0.8 V
+     - sinks code x 100 nA
+   * - D[9:0]
+     - input
+     - VDDD logic
+     - code, D[9] is the MSB
+   * - UPDATE
+     - input
+     - VDDD logic
+     - a rising edge loads D
+   * - RST_N
+     - input
+     - VDDD logic
+     - asynchronous reset to code 0, active low
+
+Using it
+--------
+
+Feed IREF with 10 uA from the start of the supply ramp. The reference leg
+conducts with VDD absent, so IREF stays below 1.5 V while VDD rises. Hold
+RST_N low until both supplies are up. The output then sinks the zero-code
+current, at most 50 nA.
+
+Set D and give UPDATE a rising edge. D must be stable 25 ns before the edge and
+may change at once after it, and UPDATE may run at up to 20 MHz. RST_N must be
+released at least 5 ns away from an UPDATE edge. All fourteen switch lines move
+together within 5 ns of the edge. A full-scale step settles to 0.5 LSB within
+2 us into a 1.5 V node held through 1 kOhm with 5 pF.
+
+Keep the IOUT pin itself between 0.8 V and VDD - 0.8 V. Any resistance between
+IOUT and the node that holds it moves the pin by code x 100 nA times that
+resistance, and full scale loses accuracy once the pin drops below 0.8 V.
+
+Characteristics
+---------------
+
+The table gives each row of the specification and of the project at the four
+sign-off corners: tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs resistors),
+slow_hot (ss, 3.0 V, 125 C, wcs resistors) and fast (ff, 3.6 V, 125 C, bcs
+resistors). Mismatch rows give the worst of their fixed-seed samples at tt, or
+at each corner for inl_yield. The MSB segment (msb_array) is simulated from its
+extracted layout, the other analog blocks from their schematics, and the
+update register as kit cells. inl_yield, inl_stretch and gradient_inl come from
+the placement model, model_agreement from the model against 20 drawn copies of
+the core, and the logic rows from Icarus and the OpenROAD flow.
+
+.. include:: datasheet_table.rst
+
+Accuracy model
+--------------
+
+The placement model (emeladder/model.py) places every unit sink and branch
+resistor at its centre in layout/placement.csv, the table that draws
+msb_array. A branch's current is its 32 units' mean drive error divided by
+1 + gm R, less gm R / (1 + gm R) times the error of its resistor pair. The
+ladder is solved node by node with each resistor and switch, and the op-amp's
+offset enters through the ladder's conductance between NODE and the dump bus.
+The unit, resistor and op-amp spreads and the operating point come from
+ngspice runs of the drawn cells at the same corner, and each code gets a draw
+of the output current noise over 1 Hz to 10 kHz. That noise is an estimate
+from a .noise analysis of the core at full scale.
+
+Curves
+------
+
+.. figure:: img/sweep_1024.png
+
+   Current, DNL and INL against code for one mismatch draw at tt, on
+   transistors and from the model fed with the values that ngspice drew for
+   that copy.
+
+.. figure:: img/datasheet_compliance.png
+
+   Full-scale current against the IOUT pin voltage at the slow corner.
+
+.. figure:: img/datasheet_settling.png
+
+   Full-scale steps at the slow corner into 1.5 V through 1 kOhm with 5 pF.
+
+.. figure:: img/datasheet_stability.png
+
+   Loop gain and phase of the regulated cascode at ladder code 0 with the pin
+   at 0.8 V, at the four corners. At slow the gain stays within a few dB of
+   0 dB from about 1 MHz to 5 MHz, so its crossover moves far with small
+   changes while the margin there stays above 90 degrees.
+
+.. figure:: img/msb_array_layout.png
+
+   The msb_array layout: the 16 x 16 unit grid with its dummy ring, the
+   cascode row above it and the resistor row below it.

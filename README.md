@@ -44,6 +44,12 @@ msb_array passes DRC and LVS (350 devices, 72,873 um2) and the project's own che
 
 The recorded runs under `doc/runs/` (made by their make targets, each record naming the commit that made it) give the ladder legs binary within 0.012 % at slow_hot (DR1), an op-amp offset sigma of 0.115 mV and 0.154 mV in two draws of twenty instances against the 0.15 mV budget (DR2), a branch sigma of 0.061 % to 0.073 % with a unit gm/Id of 12.5 /V (DR3), full scale losing 0.0015 LSB between 0.80 V and 0.79 V at the pin at slow_hot (DR4), DUMPBUS held within 1 uV over the dumped current at every corner and crossing, a phase margin of at least 73 deg at the crossings, and a peak v(IREF) of 1.41 V at slow during the supply ramp.
 
+## Placement model and update register
+
+`emeladder/model.py` places every unit sink and branch resistor at its centre in `layout/placement.csv`, the table that also draws msb_array, and turns one draw of their errors, the ladder's resistors and the op-amp's offset into the 1024 output currents. Its spreads and operating point come from ngspice runs of the drawn cells at the same corner (`emeladder/characterise.py`), made by the model's own command benches through the header and netlist that signoff gives them: `benches/model.py` (INL yield over 500 draws), `benches/gradient.py` (a 1 % gradient in the worst direction) and `benches/agreement.py` (20 drawn copies of the core, each compared with the model fed with that copy's drawn values). The update register has a self-checking Icarus testbench and a reset test (`benches/logic.py`), and `benches/flow.py` takes it through the kit's stock OpenROAD flow with the settings in `flow/`.
+
+The datasheet, with the characteristics at every corner and the main curves, is `doc/datasheet.rst`.
+
 ## Ports
 
 | Port | Direction | Range | Function |
@@ -59,7 +65,7 @@ The recorded runs under `doc/runs/` (made by their make targets, each record nam
 
 ## Using it on a fresh machine
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout (with its Python module), Yosys (with its built-in `read_slang`) and the sign-off command `signoff` on the PATH. `signoff` is a tool that the project needs and does not contain. Its verdict is its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout (with its Python module), Yosys (with its built-in `read_slang`), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in `FLOW_HOME`, Python 3 with numpy and pytest, and the sign-off command `signoff` on the PATH. The plot scripts also need matplotlib, which CI does not use. `signoff` is a tool that the project needs and does not contain. Its verdict is its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
 Build the whole circuit and run it at typical, printing code against current:
 
@@ -81,11 +87,13 @@ Run the tests (pytest, then the whole sign-off of both configurations, `signoff/
 | `rtl/`, `synth/` | the update register and its synthesis script |
 | `benches/` | ngspice testbenches, one a figure |
 | `runs/` | decks of the recorded runs and block benches, with their configuration `runs/runs.toml` (not run by CI) |
-| `emeladder/` | the DNL and INL code |
+| `emeladder/` | the DNL and INL code, the placement model and the ngspice runs that give it its parameters |
+| `flow/` | the OpenROAD flow settings and constraints of the update register |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest cases and the planted faults |
-| `doc/` | design review, design notes and recorded runs |
+| `doc/` | datasheet, design review, design notes, recorded runs and the datasheet's plots |
+| `scripts/plots/` | the scripts that draw the datasheet's plots from recorded runs |
 
 ## Recorded runs
 
-The runs for the design review's findings and the block benches are make targets that run through `signoff sim runs/runs.toml` and write what they printed, with the command and the commit, to `doc/runs/`, failures too: `make dr1` to `make dr4`, `make out_stage_dump`, `make bias_startup`, `make bias_kick` (all of them with `make runs`), `make crossings` (each block's shortest bench at slow, fast and hot at 3.0 V, ss MOS with bcs rppd and ff MOS with wcs rppd) and `make carry_tail` (the dnl bench over 200 mismatch seeds at typical).
+The runs for the design review's findings and the block benches are make targets that run through `signoff sim runs/runs.toml` and write what they printed, with the command and the commit, to `doc/runs/`, failures too: `make dr1` to `make dr4`, `make out_stage_dump`, `make bias_startup`, `make bias_kick` (all of them with `make runs`), `make crossings` (each block's shortest bench at slow, fast and hot at 3.0 V, ss MOS with bcs rppd and ff MOS with wcs rppd) and `make carry_tail` (the dnl bench over 200 mismatch seeds at typical), `make sweep` (all 1024 codes of a drawn copy of the core on transistors at typical, beside the model fed with that copy's values, for two seeds) and `make plots` (the datasheet's runs and plots).
