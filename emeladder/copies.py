@@ -64,6 +64,9 @@ def copy_deck(header, netlist, units, resistors, codes, start=None):
                   f"echo value offset_{code} $&offset"]
         lines += characterise.latch_check_lines(f"wrong_{code}")
 
+        # drop the point's plot, because a thousand kept plots slow every later point
+        lines += ["destroy all"]
+
     # drawn values of this copy, forty to a print line, which reads them far faster than one by one
     probes = [probe for name, _, _ in units for probe in (unit_probe(name, "delvto"), unit_probe(name, "factuo"))]
     probes += [resistor_probe(name) for name, _, _ in resistors]
