@@ -20,8 +20,9 @@ def main():
     parameters, values = characterise.characterise(settings["SIGNOFF_DIR"], settings["SIGNOFF_HEADER"],
                                                    settings["SIGNOFF_NETLIST"])
     print(f"model: {parameters}", flush=True)
-    print("model: the output noise is an estimate from .noise, "
-          f"{characterise.NOISE_BAND[0]:g} Hz to {characterise.NOISE_BAND[1]:g} Hz", flush=True)
+    print("model: the output noise is an estimate from .noise of the array, bias and ladder at full scale, "
+          f"{characterise.NOISE_BAND[0]:g} Hz to {characterise.NOISE_BAND[1]:g} Hz, without the op-amp, "
+          "M_rc and the keep-alive pair", flush=True)
 
     # draws seeded from the sample, so that each sample has its own fixed set
     seed = 1000 + int(settings["SIGNOFF_SEED"] or 0)

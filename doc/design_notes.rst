@@ -244,17 +244,21 @@ Forty op-amp followers from zero
    nodesets. That deck solves in about 4 s.
 
 Noise operating point at slow
-   The noise deck first set full scale and solved from zero. At slow one
-   mismatch sample stayed in gmin and source stepping for more than eight
-   minutes. The deck now starts at code 0 as the DC benches do, reaches full
-   scale from that start point's nodesets, and captures the full-scale point
-   again before the noise analysis, which finds an operating point of its own.
+   The noise deck first set full scale in the whole core and solved from
+   zero. At slow one mismatch sample stayed in gmin and source stepping for
+   more than eight minutes, and under the planted unit-length fault a sample
+   at slow did the same in CI. The noise run now holds the pin at 0.8 V and
+   NODE at the dump bus level, with the bias, the array and the ladder with
+   its legs at full scale, and reads both currents through current-controlled
+   sources. It solves like the cells run and gives 5.18 nA over 1 Hz to
+   1 MHz at tt, against 5.17 nA from the whole core, so the op-amp, M_rc and
+   the keep-alive pair that it leaves out add little.
 
 Output noise band
    Over 1 Hz to 1 MHz the output current noise at full scale is 5.2 nA at tt,
    mostly the thermal noise of the unit sinks and the degeneration. Drawn on
-   each code it adds about 0.17 LSB to the worst INL, which a static trim
-   current never shows. The model draws the noise of 1 Hz to 10 kHz (1.1 nA at
+   each code, its 0.052 LSB rms would reach about 0.17 LSB at the worst of
+   1024 codes (3.3 sigma), an INL that a static trim current never shows. The model draws the noise of 1 Hz to 10 kHz (1.1 nA at
    tt) and prints the 1 MHz figure beside it.
 
 A seed after the header does not draw again
@@ -268,7 +272,17 @@ Drawn values read one by one
 
 Agreement copies start from zero
    Each copy of the core first stepped from zero to its start point for about
-   10 s. The copies after the first start from the first copy's start point.
+   10 s. The copies after the first start from the first copy's start point,
+   and that start point, code 0 with the pin at 0.8 V, is read as the copy's
+   code 0.
+
+Agreement points solved from the last point
+   To save the reset of every point, a trial moved the switch lines' sources
+   with alter and solved from the last point, resetting only where a latch or
+   NODE was wrong. Copies then took about twice as long, most points stepped
+   gmin, and copy 2 of sample 1 read carry 640 at -1.60 LSB against -0.21 LSB
+   with a reset, with every latch and NODE passing its check. Every point
+   resets again.
 
 A pair moved within the resistor row
    Under a 1 % gradient across the array, swapping two resistors of

@@ -356,41 +356,52 @@ def set_code_lines(code):
 
 
 def noise_deck(header, netlist):
-    """Output current noise at full scale with the pin at 0.8 V, through a noiseless 1 kOhm."""
-    lines = ["emeladder model: output current noise at full scale"]
-    lines += core_lines(header, netlist)
-    lines += ["Rsense load_drive IOUT 1k noisy=0", "Cpin IOUT 0 5p"]
-    # start at code 0, as the DC benches do, then reach full scale from that start
-    # point's nodesets. The noise analysis finds its own operating point, so it
-    # starts from a capture of the full-scale one.
-    lines += [
-        ".control",
-        "op",
-        ".endc",
-        f".include {ROOT}/build/bench/core_nodesets_low.spice",
-        ".control",
+    """Output current noise at full scale: every branch into a held pin, the ladder into a held NODE.
+
+    The op-amp, M_rc and the keep-alive pair are left out, so that the run solves
+    like the cells run whatever state a planted fault leaves the loop in.
+    """
+    lines = [
+        "emeladder model: output current noise at full scale",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/benches/fixtures.spice",
+        "Vvdd VDD 0 {vdd}",
+        "Vvddd VDDD 0 {vddd}",
+        "Xiref IREF 0 iref_source",
+        "Xbias VDD 0 IREF VBN VBC VBP XR bias_mirror",
+        "Ecm_low CML 0 XR 0 1",
+        "Vcm CM CML 0.1",
+        "Edump DUMPB 0 CM 0 1",
+        "",
+        "* thermometer branches into the pin at 0.8 V",
+        "Vpin PIN 0 0.8 ac 1",
+        "Vsense_thermometer PIN BRANCHES 0",
+        "Xarray 0 VBN VBC BRANCHES BRANCHES BRANCHES BRANCHES BRANCHES BRANCHES BRANCHES LF msb_array",
+        "",
+        "* ladder at code 127, every leg on to NODE held at the dump bus level",
+        "Vlegs LEGS 0 {vddd}",
+        "Enode NODE_HELD 0 CM 0 1",
+        "Vsense_ladder NODE_HELD NODE 0",
+        "Xladder VDD 0 LF " + " ".join(f"L{bit}" for bit in range(model.LADDER_BITS)) + " DUMPB rr_ladder",
     ]
-    lines += set_code_lines(1023)
+    lines += [f"Xleg{bit} VDD VDDD 0 LEGS L{bit} NODE DUMPB steer_leg" for bit in range(model.LADDER_BITS)]
     lines += [
-        "alterparam drive=0.9023",
-        "reset",
-        "op",
-        ".endc",
-        f".include {ROOT}/build/bench/core_nodesets_low.spice",
+        "",
+        "* both sense currents as one voltage, 1 V per A",
+        "Hthermometer SUM 0 Vsense_thermometer 1",
+        "Hladder OUT SUM Vsense_ladder 1",
+        "",
+        ".option method=gear reltol=1e-4",
         ".control",
-        "reset",
-        "alter vload ac = 1",
         "op",
-        "let regulation = abs(v(xdut.xloop.node) - v(xdut.xloop.dumpbus))",
-        "echo value regulation_v $&regulation",
-    ]
-    lines += latch_check_lines("latch_errors")
-    lines += [
-        f"noise v(IOUT) vload dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
-        "let current_noise = onoise_total / 1k",
+        "let full_scale = i(vsense_thermometer) + i(vsense_ladder)",
+        "echo value full_scale_a $&full_scale",
+        f"noise v(OUT) vpin dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
+        "let current_noise = onoise_total",
         "echo value noise_current_a $&current_noise",
-        f"noise v(IOUT) vload dec 20 {WIDE_BAND[0]:g} {WIDE_BAND[1]:g}",
-        "let current_noise = onoise_total / 1k",
+        f"noise v(OUT) vpin dec 20 {WIDE_BAND[0]:g} {WIDE_BAND[1]:g}",
+        "let current_noise = onoise_total",
         "echo value wide_noise_current_a $&current_noise",
         "echo value done 1",
         ".endc",
@@ -400,18 +411,24 @@ def noise_deck(header, netlist):
     return "\n".join(lines)
 
 
-def characterise(folder, header, netlist, with_noise=True):
-    """Run the cells and noise decks in a folder and return the model's parameters."""
+def characterise(folder, header, netlist, with_noise=True, with_offsets=True):
+    """Run the cells, op-amp and noise decks in a folder and return the model's parameters.
+
+    Without the op-amp run, the offset's mean and spread are left at zero.
+    """
     write_spiceinit(folder)
     values = run_ngspice(folder, "cells", cells_deck(header, netlist))
-    pilot = {net: values[f"pilot_{net}"] for net in OPAMP_NETS + ["out"]}
-    values |= run_ngspice(folder, "opamps", opamp_deck(header, netlist, pilot))
+    if with_offsets:
+        pilot = {net: values[f"pilot_{net}"] for net in OPAMP_NETS + ["out"]}
+        values |= run_ngspice(folder, "opamps", opamp_deck(header, netlist, pilot))
+    else:
+        values |= {f"opamp_offset_{index}": 0.0 for index in range(OPAMP_COPIES)}
     noise = 0.0
     if with_noise:
         result = run_ngspice(folder, "noise", noise_deck(header, netlist))
-        if result["regulation_v"] > 1e-3 or result["latch_errors"]:
-            raise SimulationError(f"noise: NODE is off by {result['regulation_v']:.3g} V with "
-                                  f"{result['latch_errors']:g} latch errors at full scale")
+        print(f"characterise: {result['full_scale_a'] * 1e6:.2f} uA at full scale in the noise run, "
+              f"{result['wide_noise_current_a'] * 1e9:.3g} nA rms over {WIDE_BAND[0]:g} Hz to {WIDE_BAND[1]:g} Hz",
+              flush=True)
         noise = result["noise_current_a"]
         if not np.isfinite(noise) or noise < 0:
             raise SimulationError(f"noise: output current noise {noise} is not a positive number")

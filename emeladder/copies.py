@@ -41,6 +41,14 @@ def ladder_probe(name):
     return f"@n.xdut.xloop.xladder.x{name.lower()}.nr1[r_dc]"
 
 
+def point_lines(code):
+    """Output current, NODE less DUMPBUS and latch errors of the point just solved."""
+    return ["let current = (v(load_drive) - v(IOUT)) / 1k",
+            f"echo value current_{code} $&current",
+            "let offset = v(xdut.xloop.node) - v(xdut.xloop.dumpbus)",
+            f"echo value offset_{code} $&offset"] + characterise.latch_check_lines(f"wrong_{code}")
+
+
 def copy_deck(header, netlist, units, resistors, codes, start=None):
     """One copy of the core at some codes, then every drawn value of its array and ladder.
 
@@ -54,15 +62,17 @@ def copy_deck(header, netlist, units, resistors, codes, start=None):
         lines += [f"alterparam {name}={value:.9g}" for name, value in start.items()] + ["reset"]
     lines += ["op"]
     lines += [f"echo value start_{name} $&v({net})" for name, net in captured_nets()]
+
+    # the start point is code 0 with the pin at 0.8 V, so it is read as that code's point
+    if 0 in codes:
+        lines += point_lines(0)
     lines += [".endc", f".include {characterise.ROOT}/build/bench/core_nodesets_low.spice", ".control"]
     for code in codes:
+        if code == 0:
+            continue
         lines += characterise.set_code_lines(code)
         lines += [f"alterparam drive={0.8 + code * 100e-9 * 1e3:.6f}", "reset", "op"]
-        lines += [f"let current = (v(load_drive) - v(IOUT)) / 1k",
-                  f"echo value current_{code} $&current",
-                  "let offset = v(xdut.xloop.node) - v(xdut.xloop.dumpbus)",
-                  f"echo value offset_{code} $&offset"]
-        lines += characterise.latch_check_lines(f"wrong_{code}")
+        lines += point_lines(code)
 
         # drop the point's plot, because a thousand kept plots slow every later point
         lines += ["destroy all"]
@@ -97,7 +107,7 @@ def prepare():
     folder = pathlib.Path(settings["SIGNOFF_DIR"])
     header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
     units, resistors = characterise.array_devices(netlist)
-    parameters, values = characterise.characterise(folder, header, netlist, with_noise=False)
+    parameters, values = characterise.characterise(folder, header, netlist, with_noise=False, with_offsets=False)
     _, slope, mobility = characterise.unit_fit(values)
     print(f"copies: unit drive error = {slope:.4g} /V x delvto + {mobility:.4g} x (factuo - 1)", flush=True)
     return Setup(folder, header, netlist, int(settings["SIGNOFF_SEED"] or 0), units, resistors, parameters,
