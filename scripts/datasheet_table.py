@@ -71,17 +71,29 @@ def main():
         if not found:
             fail(f"row {row['name']} has no value in {path}")
         unit = row.get("unit", "")
-        by_corner = {where: value for where, value in found if "sample" not in where}
-        samples = [value for where, value in found if "sample" in where]
-        if samples:
-            worst = max(samples) if "max" in row else min(samples)
-            mismatch = f"{number(worst)} (worst of {len(samples)})"
+        worse = max if "max" in row else min
+
+        # a corner shows its plain value, or the worst of its mismatch samples
+        by_corner, samples = {}, {}
+        for where, value in found:
+            corner = where.split()[0]
+            if "sample" in where:
+                samples.setdefault(corner, []).append(value)
+            else:
+                by_corner[corner] = value
+        shown = {corner: number(by_corner[corner]) if corner in by_corner else
+                 f"{number(worse(samples[corner]))} (worst)" for corner in CORNERS
+                 if corner in by_corner or corner in samples}
+        counts = sorted({len(values) for values in samples.values()})
+        if len(counts) == 1:
+            where = f"at {next(iter(samples))}" if len(samples) == 1 else "at each corner"
+            note = f"{counts[0]} {where}"
         else:
-            mismatch = ""
+            note = ", ".join(f"{len(values)} at {corner}" for corner, values in samples.items())
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         lines += [f"   * - {name}", f"     - {limit_text(row)} {unit}"]
-        lines += [f"     - {number(by_corner[corner])}" if corner in by_corner else "     -" for corner in CORNERS]
-        lines += [f"     - {mismatch}" if mismatch else "     -"]
+        lines += [f"     - {shown[corner]}" if corner in shown else "     -" for corner in CORNERS]
+        lines += [f"     - {note}" if note else "     -"]
     pathlib.Path(args.output).write_text("\n".join(lines) + "\n")
     print(f"datasheet_table: wrote {args.output}")
 
