@@ -247,15 +247,18 @@ Noise operating point at slow
    The noise deck first set full scale in the whole core and solved from
    zero. At slow one mismatch sample stayed in gmin and source stepping for
    more than eight minutes, and under the planted unit-length fault a sample
-   at slow did the same in CI. The noise run now holds the pin at 0.8 V and
+   at slow did the same in the clean-clone CI run of e1b2aae, which was
+   stopped after 36.8 minutes. The noise run now holds the pin at 0.8 V and
    NODE at the dump bus level, with the bias, the array and the ladder with
    its legs at full scale, and reads both currents through current-controlled
    sources. It solves like the cells run and gives 5.18 nA over 1 Hz to
-   1 MHz at tt, against 5.17 nA from the whole core, so the op-amp, M_rc and
-   the keep-alive pair that it leaves out add little.
+   1 MHz at tt (clean-clone CI run of a08fa25), against 5.17 nA from the
+   whole core (work-tree run of b3f1c7a), so the op-amp, M_rc and the
+   keep-alive pair that it leaves out add little.
 
 Output noise band
-   Over 1 Hz to 1 MHz the output current noise at full scale is 5.2 nA at tt,
+   Over 1 Hz to 1 MHz the output current noise at full scale is 5.2 nA at tt
+   (work-tree run of b3f1c7a),
    mostly the thermal noise of the unit sinks and the degeneration. Drawn on
    each code, its 0.052 LSB rms would reach about 0.17 LSB at the worst of
    1024 codes (3.3 sigma), an INL that a static trim current never shows. The model draws the noise of 1 Hz to 10 kHz (1.1 nA at
@@ -292,11 +295,15 @@ A pair moved within the resistor row
    therefore moves a pair out of the row, above the cascodes.
 
 CI time with the agreement bench
-   The agreement bench costs about 13 minutes of one core for each of its two
+   The agreement bench costs 11 to 13 minutes of one core for each of its two
    samples, because each copy resets and solves the core at 16 codes. To keep
    the whole sign-off near 30 minutes on 8 cores, the dnl bench no longer
    solves ladder codes 1, 2, 4, 8 and 16 at both pin ends, which it printed as
    DC bit weights beside its rows. The project's row ladder_bit_weights reads
    every ladder bit from the function bench at every corner, as before, and
    the 200-seed carry tail (doc/runs/carry_tail.rst) still holds the DC bit
-   weights of the dnl bench before this change.
+   weights of the dnl bench before this change. signoff queues the benches in
+   the order of the locked rows, so the agreement bench starts once the dnl
+   samples are done and sets the end of the run. The clean-clone CI run of
+   a08fa25 took 29.3 minutes. Its agreement bench ran for 11 minutes after the
+   dnl samples, and the four planted faults for the last 2.

@@ -3,7 +3,7 @@ Run datasheet_compliance
 
 Command: ``make`` target running ``signoff sim signoff/emeladder.toml compliance --corner slow --out build/runs/datasheet_compliance -j 1``
 
-Commit: 4283789 with uncommitted changes
+Commit: 513174f
 
 Result: signoff sim finished.
 

@@ -3,7 +3,7 @@ Run datasheet_settling
 
 Command: ``make`` target running ``signoff sim signoff/emeladder.toml settling --corner slow --out build/runs/datasheet_settling -j 1``
 
-Commit: 4283789 with uncommitted changes
+Commit: 513174f with uncommitted changes
 
 Result: signoff sim finished.
 

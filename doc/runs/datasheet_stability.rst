@@ -3,7 +3,7 @@ Run datasheet_stability
 
 Command: ``make`` target running ``signoff sim signoff/emeladder.toml stability --corner tt,slow,slow_hot,fast --out build/runs/datasheet_stability -j 1``
 
-Commit: 4283789 with uncommitted changes
+Commit: 513174f with uncommitted changes
 
 Result: signoff sim finished.
 

@@ -18,7 +18,7 @@ The three MSBs drive seven equal thermometer branches of 128 LSB, each degenerat
 
 ## Results
 
-The msb_array core is simulated from its extracted layout (capacitance only) in every whole-circuit bench, and the other blocks are schematics. The figures below come from `.ci/run` (`make test`, that is `signoff run` on both configurations) on a clean clone of commit 1a9b12b, which took 24.6 minutes on 8 cores, with the worst corner named. The model and logic rows are not built yet and stand in `signoff/pending`, as does the msb_array row that signoff refuses while the bias mirror has no layout.
+The msb_array core is simulated from its extracted layout (capacitance only) in every whole-circuit bench and in the model's own ngspice runs, and the other blocks are schematics. The figures below come from `.ci/run` (`make test`, that is `signoff run` on both configurations) on a clean clone of commit a08fa25, which took 29.3 minutes on 8 cores, with the worst corner named. emeladder is signed off (SIGNOFF PASS). msb_array stays open on one row that signoff refuses while the bias mirror has no layout, listed in `signoff/pending`. The datasheet, `doc/datasheet.rst`, gives every row at every corner.
 
 | Row | Limit | Figure | Worst corner | Source | State |
 |---|---|---|---|---|---|
@@ -27,22 +27,27 @@ The msb_array core is simulated from its extracted layout (capacitance only) in 
 | carry_dnl | at most 0.5 LSB | 0.035 LSB | fast | extracted core | met |
 | carry_dnl_mismatch | at most 0.9 LSB, 40 runs | 0.531 LSB (sample 34) | tt | extracted core | met |
 | carry_dnl_stretch (stretch) | at most 0.25 LSB | 0.027 LSB | tt | extracted core | met |
+| inl_yield | at most 1.0 LSB, 99th percentile of 500 draws | 0.672 LSB (fast, sample 2) | fast | model | met |
+| inl_stretch (stretch) | at most 0.5 LSB | 0.616 LSB (sample 2) | tt | model | missed, gates nothing |
+| gradient_inl | at most 0.25 LSB | 0.0009 LSB | slow_hot | model | met |
+| model_agreement | at most 0.15 LSB | 0.090 LSB (sample 1) | tt | model against 20 extracted-core copies | met |
 | compliance | at most 0.25 LSB | 0.098 LSB | slow | extracted core | met |
 | settling | at most 2 us | 0.89 us | slow | extracted core | met |
 | supply_current | at most 200 uA | 186 uA | tt | extracted core | met |
 | phase_margin | at least 55 deg | 73.2 deg | fast | extracted core | met |
+| logic_failures, logic_unknowns | 0 | 0 and 0 | | Icarus | met |
+| flow_setup, flow_hold | at least 0 ns | 4.007 ns and 0.104 ns | slow and fast Liberty, 5 % derate | OpenROAD flow | met |
+| flow_violations | 0 | 0 | | OpenROAD flow | met |
 | ladder_bit_weights (project) | at most 0.5 LSB | 0.018 LSB | fast | extracted core | met |
 | zero_code_current (project) | at most 50 nA | 7.4 nA | fast | extracted core | met |
 | zero_code_current_mismatch (project) | at most 50 nA, 40 runs | 31.5 nA (sample 9) | tt | extracted core | met |
 | iref_startup (project) | at most 1.5 V | 1.41 V | slow | extracted core | met |
 | carry_settling (project) | at most 2 us | 1.16 us | slow_hot | extracted core | met |
 | msb_array branch_match | at most 0.2 LSB | 0.056 LSB | slow_hot | extracted array, bias mirror schematic | open (tool) |
-| inl_yield, gradient_inl, model_agreement | | model not built yet | | | open |
-| logic and flow rows | | not built yet | | | open |
 
-msb_array passes DRC and LVS (350 devices, 72,873 um2) and the project's own check of the latch-up tie distance and the wide-line spacing rules. The planted fault (the op-amp's Miller capacitor at a tenth) is caught by phase_margin.
+msb_array passes DRC and LVS (350 devices, 72,873 um2) and the project's own check of the latch-up tie distance and the wide-line spacing rules. The four planted faults are caught: the op-amp's Miller capacitor at a tenth by phase_margin, the unit sinks at the kit's minimum length by inl_yield, one branch's resistor pair moved off the centroid in the placement table by gradient_inl, and the thermometer decoder off by one by logic_failures.
 
-The recorded runs under `doc/runs/` (made by their make targets, each record naming the commit that made it) give the ladder legs binary within 0.012 % at slow_hot (DR1), an op-amp offset sigma of 0.115 mV and 0.154 mV in two draws of twenty instances against the 0.15 mV budget (DR2), a branch sigma of 0.061 % to 0.073 % with a unit gm/Id of 12.5 /V (DR3), full scale losing 0.0015 LSB between 0.80 V and 0.79 V at the pin at slow_hot (DR4), DUMPBUS held within 1 uV over the dumped current at every corner and crossing, a phase margin of at least 73 deg at the crossings, and a peak v(IREF) of 1.41 V at slow during the supply ramp.
+The recorded runs under `doc/runs/` (made by their make targets, each record naming the commit that made it) give the ladder legs binary within 0.012 % at slow_hot (DR1), an op-amp offset sigma of 0.115 mV and 0.154 mV in two draws of twenty instances against the 0.15 mV budget (DR2), a branch sigma of 0.061 % to 0.073 % with a unit gm/Id of 12.5 /V (DR3), full scale losing 0.0015 LSB between 0.80 V and 0.79 V at the pin at slow_hot (DR4), DUMPBUS held within 1 uV over the dumped current at every corner and crossing, a phase margin of at least 73 deg at the crossings, and a peak v(IREF) of 1.41 V at slow during the supply ramp. The 200-seed carry tail (`make carry_tail`, doc/runs/carry_tail.rst) gives the worst carry DNL a median of 0.231 LSB, a 95th percentile of 0.390 LSB and a worst of 0.531 LSB against 0.9 LSB, and the zero-code current a worst of 42.3 nA against 50 nA. The 1024-code sweep of a drawn copy is in doc/runs/sweep_1024.rst.
 
 ## Placement model and update register
 
