@@ -235,6 +235,10 @@ Comparisons read as redirection
 Placement model and logic
 -------------------------
 
+The figures in this section come from work-tree runs of the benches named, at
+tt unless a corner is named, on the commits from b3f1c7a to a08fa25, or from
+the clean-clone CI runs that are named.
+
 Forty op-amp followers from zero
    The model's first cells run held forty op-amps as followers beside the unit
    sinks and resistors. Started from zero they needed dynamic gmin stepping,
@@ -290,7 +294,8 @@ Agreement points solved from the last point
 A pair moved within the resistor row
    Under a 1 % gradient across the array, swapping two resistors of
    different branches within the row, or putting one branch's pair side by
-   side at the row's end, moves the MSB-segment INL by at most 0.08 LSB,
+   side at the row's end, moves the MSB-segment INL by at most 0.08 LSB in the
+   model with its tt parameters,
    because the row spans only 60 um of the array's 274 um. The planted fault
    therefore moves a pair out of the row, above the cascodes.
 
