@@ -131,14 +131,10 @@ def ladder_geometry(netlist):
     raise SimulationError("rr_ladder has no XRLA0")
 
 
-def cells_deck(header, netlist):
-    """Bias, one array held as in the core, and many copies of each matched device."""
-    units, resistors = array_devices(netlist)
-    unit = geometry(units[0][2], ["w", "l", "ng"])
-    resistor = geometry(resistors[0][2], ["w", "l", "b"])
-    ladder = ladder_geometry(netlist)
-    lines = [
-        "emeladder model: unit sink, resistors, op-amp and ladder switches",
+def bias_lines(title, header, netlist):
+    """Title, the corner's models, the cells, the supplies and the bias from IREF."""
+    return [
+        title,
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/benches/fixtures.spice",
@@ -146,6 +142,16 @@ def cells_deck(header, netlist):
         "Vvddd VDDD 0 {vddd}",
         "Xiref IREF 0 iref_source",
         "Xbias VDD 0 IREF VBN VBC VBP XR bias_mirror",
+    ]
+
+
+def cells_deck(header, netlist):
+    """Bias, one array held as in the core, and many copies of each matched device."""
+    units, resistors = array_devices(netlist)
+    unit = geometry(units[0][2], ["w", "l", "ng"])
+    resistor = geometry(resistors[0][2], ["w", "l", "b"])
+    ladder = ladder_geometry(netlist)
+    lines = bias_lines("emeladder model: unit sink, resistors, op-amp and ladder switches", header, netlist) + [
         "",
         "* one array, thermometer branches at 1.0 V and the feed at the reference unit drain",
         "Exr xr_copy 0 XR 0 1",
@@ -225,14 +231,7 @@ def opamp_deck(header, netlist, pilot):
     Forty followers started from zero need gmin stepping, which costs some 20 s an
     operating point, so every copy gets the pilot's voltages as nodesets.
     """
-    lines = [
-        "emeladder model: op-amp offsets",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/benches/fixtures.spice",
-        "Vvdd VDD 0 {vdd}",
-        "Xiref IREF 0 iref_source",
-        "Xbias VDD 0 IREF VBN VBC VBP XR bias_mirror",
+    lines = bias_lines("emeladder model: op-amp offsets", header, netlist) + [
         "Ecm_low CML 0 XR 0 1",
         "Vcm CM CML 0.1",
     ]
@@ -361,15 +360,7 @@ def noise_deck(header, netlist):
     The op-amp, M_rc and the keep-alive pair are left out, so that the run solves
     like the cells run whatever state a planted fault leaves the loop in.
     """
-    lines = [
-        "emeladder model: output current noise at full scale",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/benches/fixtures.spice",
-        "Vvdd VDD 0 {vdd}",
-        "Vvddd VDDD 0 {vddd}",
-        "Xiref IREF 0 iref_source",
-        "Xbias VDD 0 IREF VBN VBC VBP XR bias_mirror",
+    lines = bias_lines("emeladder model: output current noise at full scale", header, netlist) + [
         "Ecm_low CML 0 XR 0 1",
         "Vcm CM CML 0.1",
         "Edump DUMPB 0 CM 0 1",
