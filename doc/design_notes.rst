@@ -311,4 +311,9 @@ CI time with the agreement bench
    the order of the locked rows, so the agreement bench starts once the dnl
    samples are done and sets the end of the run. The clean-clone CI run of
    a08fa25 took 29.3 minutes. Its agreement bench ran for 11 minutes after the
-   dnl samples, and the four planted faults for the last 2.
+   dnl samples, and the four planted faults for the last 2. The clean-clone
+   run of ff55e1f gave the same figures in 31.4 minutes, because its dnl
+   samples ended 1.7 minutes later, so the run is not yet reliably within 30
+   minutes. Starting each agreement copy's point from the first copy's
+   solution at the same code would save Newton iterations, and is not yet
+   built or measured.

@@ -18,7 +18,7 @@ The three MSBs drive seven equal thermometer branches of 128 LSB, each degenerat
 
 ## Results
 
-The msb_array core is simulated from its extracted layout (capacitance only) in every whole-circuit bench and in the model's own ngspice runs, and the other blocks are schematics. The figures below come from `.ci/run` (`make test`, that is `signoff run` on both configurations) on a clean clone of commit a08fa25, which took 29.3 minutes on 8 cores, with the worst corner named. emeladder is signed off (SIGNOFF PASS). msb_array stays open on one row that signoff refuses while the bias mirror has no layout, listed in `signoff/pending`. The datasheet, `doc/datasheet.rst`, gives every row at every corner.
+The msb_array core is simulated from its extracted layout (capacitance only) in every whole-circuit bench and in the model's own ngspice runs, and the other blocks are schematics. The figures below come from `.ci/run` (`make test`, that is `signoff run` on both configurations) on a clean clone of commit a08fa25, which took 29.3 minutes on 8 cores, with the worst corner named. A second clean-clone run, of ff55e1f (the same benches, with the model decks' preamble written once), gave the same figures in 31.4 minutes, so the whole sign-off sits at the 30-minute aim and passes it on some runs (design notes, CI time). emeladder is signed off (SIGNOFF PASS). msb_array stays open on one row that signoff refuses while the bias mirror has no layout, listed in `signoff/pending`. The datasheet, `doc/datasheet.rst`, gives every row at every corner.
 
 | Row | Limit | Figure | Worst corner | Source | State |
 |---|---|---|---|---|---|
