@@ -30,13 +30,18 @@ logic: build/logic/emeladder_logic.spice
 # nodesets of the core for the DC and AC benches
 nodesets: build/bench/core_nodesets.spice build/bench/loop_nodesets.spice
 
-build/bench/core_nodesets.spice: scripts/nodesets.py spice/emeladder_core.spice $(NETLISTS)
+# the core's nets start from its typical operating point, solved once from zero
+build/bench/core_nodesets.spice: scripts/nodesets.py scripts/start_point.py emeladder/characterise.py \
+		spice/emeladder_core.spice benches/fixtures.spice benches/code_inputs.spice $(NETLISTS)
 	@mkdir -p build/bench
-	$(PYTHON) scripts/nodesets.py emeladder_core xdut $@ spice/emeladder_core.spice $(NETLISTS)
+	$(PYTHON) scripts/nodesets.py emeladder_core xdut build/bench/zero_nodesets.spice spice/emeladder_core.spice $(NETLISTS)
+	$(PYTHON) scripts/start_point.py build/bench/zero_nodesets.spice build/bench/core_start.txt $(NETLISTS)
+	$(PYTHON) scripts/nodesets.py --start build/bench/core_start.txt emeladder_core xdut $@ spice/emeladder_core.spice $(NETLISTS)
 
-build/bench/loop_nodesets.spice: scripts/nodesets.py spice/emeladder_core.spice $(NETLISTS)
+build/bench/loop_nodesets.spice: scripts/nodesets.py build/bench/core_nodesets.spice spice/emeladder_core.spice $(NETLISTS)
 	@mkdir -p build/bench
-	$(PYTHON) scripts/nodesets.py emeladder_loop xdut $@ spice/emeladder_core.spice $(NETLISTS)
+	$(PYTHON) scripts/nodesets.py --start build/bench/core_start.txt --start-under xloop emeladder_loop xdut $@ \
+		spice/emeladder_core.spice $(NETLISTS)
 
 # synthesise the update register onto the kit cells
 build/logic/emeladder_logic.json: rtl/emeladder_logic.sv synth/synth.ys

@@ -19,11 +19,9 @@ def main():
 
     # each copy in a run of its own, seeded from the sample and the copy
     predictions, measurements = [], []
-    start = None
     for copy in range(1, COPIES + 1):
         seed = 100 * setup.sample + copy
-        drawn = copies.run_copy(setup, CODES, copy, seed, start)
-        start = start or copies.start_point(drawn)
+        drawn = copies.run_copy(setup, CODES, copy, seed)
         measured = model.msb_carry_dnl(copies.measured_currents(drawn, CODES))
         predicted = model.msb_carry_dnl(copies.fed_currents(setup, drawn, CODES))
         predictions.append(predicted)

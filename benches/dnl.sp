@@ -14,9 +14,9 @@ Xdut VDD VDDD 0 IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6 emeladder_co
 .include $ROOT/build/bench/core_nodesets.spice
 
 .control
-* Find the start point of each pin end at code 0 from zero. Every later point
-* starts from its nodesets: the latches from the code, every other net from the
-* start point of its pin end.
+* Find the start point of each pin end at code 0 from the core's typical start
+* point. Every later point starts from its nodesets: the latches from the code,
+* every other net from the start point of its pin end.
 echo "dnl: start point, pin end 0"
 op
 let supply_now = v(VDD)

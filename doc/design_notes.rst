@@ -184,6 +184,17 @@ Operating points of the core from zero
    take the values). At tt, slow and slow_hot every point then converges
    without a fallback, and the dnl bench counts any fallback it meets.
 
+Start point from zero fails in some samples
+   After the parallel unit devices became single devices with m = N (see CI
+   time with the agreement bench), samples 12 and 13 of the dnl bench's 40 at
+   tt found no start point from zero. Dynamic and true gmin stepping, source
+   stepping and the transient operating point all failed. The build now
+   solves the core once at typical from zero (scripts/start_point.py, in
+   make nodesets), and every captured net starts from that point instead of
+   0 V. Both samples then reached their start points directly in 43 Newton
+   iterations and ran every point without a fallback, and a start point takes
+   about 2 s instead of 5 s to 10 s of gmin stepping.
+
 Common nodes at the pin's high end
    The first nodesets put an on branch's COM net at the pin voltage. With the
    pin at VDD - 0.8 V the switch works as a cascode and COM sits at its dump
@@ -279,7 +290,7 @@ Drawn values read one by one
 
 Agreement copies start from zero
    Each copy of the core first stepped from zero to its start point for about
-   10 s. The copies after the first start from the first copy's start point,
+   10 s. Every copy now starts from the typical start point in the nodesets,
    and that start point, code 0 with the pin at 0.8 V, is read as the copy's
    code 0.
 
@@ -314,6 +325,19 @@ CI time with the agreement bench
    dnl samples, and the four planted faults for the last 2. The clean-clone
    run of ff55e1f gave the same figures in 31.4 minutes, because its dnl
    samples ended 1.7 minutes later, so the run is not yet reliably within 30
-   minutes. Starting each agreement copy's point from the first copy's
-   solution at the same code would save Newton iterations, and is not yet
-   built or measured.
+   minutes.
+
+   Exact nodesets do not shorten a point. A point started from its own
+   solution still took 43 Newton iterations, so nodesets taken from the first
+   copy at each code would save nothing. Resetting is the larger part, about
+   1 ms for each MOS instance, because the kit's mismatch subcircuit expands
+   its parameter library inside every instance (1000 instances took 1 s to
+   parse). The parallel unit devices of bias_mirror, opamp, out_stage and the
+   ladder's arm dummies were drawn as buses of separate instances. They are
+   now single devices with m = N, which the kit's mismatch scales by
+   1/sqrt(m), so their statistics are those of N separately drawn units. Only
+   the 3 nm width and length draws become common to the N units, 0.06 % of a
+   5 um width. The core fell from about 1020 instances to 860. In work-tree
+   runs at tt an agreement copy run alone took 27 s against 38 s, and a dnl
+   sample took 122 s to 148 s with eight side by side, against 150 s to 172 s
+   in the clean-clone CI run of ff55e1f.

@@ -314,7 +314,7 @@ def parameters_from(values, noise_current=0.0):
     )
 
 
-def core_lines(header, netlist, pin=0.8):
+def core_lines(header, netlist, pin=0.8, nodesets=ROOT / "build" / "bench" / "core_nodesets.spice"):
     """The analog core with its bench fixtures, its switch lines and its nodesets."""
     return [
         f".include {header}",
@@ -328,7 +328,7 @@ def core_lines(header, netlist, pin=0.8):
         f".param pin={pin} drive={pin}",
         "Vload load_drive 0 {drive}",
         f"Xdut {CORE_PORTS} emeladder_core",
-        f".include {ROOT}/build/bench/core_nodesets.spice",
+        f".include {nodesets}",
     ]
 
 

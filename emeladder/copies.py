@@ -20,15 +20,6 @@ def copy_header(header, folder, copy, seed):
     return path
 
 
-def captured_nets():
-    """The nets that the low pin end's capture block records, by parameter."""
-    path = characterise.ROOT / "build" / "bench" / "core_nodesets_low.spice"
-    nets = re.findall(r"^alterparam (low\d+)=\$&v\(([^)]+)\)$", path.read_text(), flags=re.MULTILINE)
-    if not nets:
-        raise characterise.SimulationError(f"{path} captures no net")
-    return nets
-
-
 def unit_probe(name, parameter):
     return f"@n.xdut.xloop.xarray.{name.lower()}.nsg13_hv_nmos[{parameter}]"
 
@@ -49,19 +40,15 @@ def point_lines(code):
             f"echo value offset_{code} $&offset"] + characterise.latch_check_lines(f"wrong_{code}")
 
 
-def copy_deck(header, netlist, units, resistors, codes, start=None):
+def copy_deck(header, netlist, units, resistors, codes):
     """One copy of the core at some codes, then every drawn value of its array and ladder.
 
-    The first copy finds its start point from zero. The others start from the first
-    copy's, which saves the gmin stepping of a start from zero.
+    The copy's start point begins from the typical start point in the nodesets, and
+    every later point from the copy's own start point.
     """
     lines = ["emeladder model: one copy of the analog core, code by code"]
     lines += characterise.core_lines(header, netlist)
-    lines += ["Xload IOUT load_drive 0 pin_load", ".option method=gear reltol=1e-4", ".control"]
-    if start:
-        lines += [f"alterparam {name}={value:.9g}" for name, value in start.items()] + ["reset"]
-    lines += ["op"]
-    lines += [f"echo value start_{name} $&v({net})" for name, net in captured_nets()]
+    lines += ["Xload IOUT load_drive 0 pin_load", ".option method=gear reltol=1e-4", ".control", "op"]
 
     # the start point is code 0 with the pin at 0.8 V, so it is read as that code's point
     if 0 in codes:
@@ -114,21 +101,16 @@ def prepare():
                  slope, mobility)
 
 
-def run_copy(setup, codes, copy, seed, start=None):
+def run_copy(setup, codes, copy, seed):
     """Simulate one copy with its own seed and check that every point holds its code."""
     copy_path = copy_header(setup.header, setup.folder, copy, seed)
-    deck = copy_deck(copy_path, setup.netlist, setup.units, setup.resistors, codes, start)
+    deck = copy_deck(copy_path, setup.netlist, setup.units, setup.resistors, codes)
     values = characterise.run_ngspice(setup.folder, f"copy{copy}", deck)
     wrong = sum(values[f"wrong_{code}"] for code in codes)
     regulation = max(abs(values[f"offset_{code}"]) for code in codes)
     if wrong or regulation > 1e-3:
         raise characterise.SimulationError(f"copy {copy}: {wrong:g} latch errors, NODE off by {regulation:.3g} V")
     return values
-
-
-def start_point(values):
-    """The start point that a copy found, to seed the next copies."""
-    return {name: values[f"start_{name}"] for name, _ in captured_nets()}
 
 
 def fed_currents(setup, values, codes):

@@ -87,6 +87,8 @@ def main():
     parser.add_argument("prefix", help="bench instance name, for example xdut")
     parser.add_argument("output")
     parser.add_argument("netlists", nargs="+")
+    parser.add_argument("--start", help="start point of the captured nets, from scripts/start_point.py")
+    parser.add_argument("--start-under", default="", help="instance of the top inside the start point's core")
     args = parser.parse_args()
 
     cells = read_subcircuits(args.netlists)
@@ -113,12 +115,28 @@ def main():
         if cell == "steer_branch" and net in LATCH_NETS[cell]:
             steered[bindings["com"]] = switch_parameter(bindings["in"])
 
+    # first guess of the captured nets, zero or the typical start point
+    start = {}
+    if args.start:
+        for line in pathlib.Path(args.start).read_text().splitlines():
+            if line.strip() and not line.startswith("*"):
+                net, value = line.split()
+                start[net] = float(value)
+        # the loop bench's nets sit one level higher than in the core
+        if args.start_under:
+            inside = f"{args.prefix}.{args.start_under}."
+            start = {f"{args.prefix}.{net[len(inside):]}": value for net, value in start.items() if net.startswith(inside)}
+        if missing := [name for name in captured if name not in start]:
+            sys.exit(f"nodesets: {args.start} has no start value for {missing[0]}")
+
     lines = [f"* Nodesets of {args.top} under {args.prefix}, written by scripts/nodesets.py",
              "* Latch nets follow the switch-line parameters. Every other net takes the value",
-             "* that the start point of its pin end found, captured by the capture blocks.", ""]
+             "* that the start point of its pin end found, captured by the capture blocks,",
+             f"* and before that {'the typical start point' if start else 'zero'}.", ""]
     lines.append(".param side=0")
     for index, name in enumerate(captured):
-        lines.append(f".param low{index}=0 high{index}=0")
+        guess = f"{start.get(name, 0):.6g}"
+        lines.append(f".param low{index}={guess} high{index}={guess}")
     for name, expression in fixed:
         lines.append(f".nodeset v({name})={{{expression}}}")
     for index, name in enumerate(captured):

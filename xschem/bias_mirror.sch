@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 -200 0 1 {name=p10 lab=VSS}
 N 20 -170 20 -140 {lab=XR}
 N 20 -140 20 -110 {lab=XR}
 C {lab_pin.sym} 20 -140 0 1 {name=p11 lab=XR}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=MR[24:0] l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=MR l=8u w=5u ng=1 m=25 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -80 0 1 {name=p12 lab=VSS}
 N 20 -50 20 -30 {lab=SR}
 N 20 -30 20 -10 {lab=SR}
@@ -52,7 +52,7 @@ T {the 1.4 us power-up recovery of VBN} -420 65 0 0 0.2 0.2 {}
 T {into the first code step.} -420 90 0 0 0.2 0.2 {}
 
 T {VBP leg, replica of the reference leg} 560 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -300 0 0 {name=MPD[3:0] l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -300 0 0 {name=MPD l=4u w=4u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 1 {name=p17 lab=VDD}
 C {lab_pin.sym} 620 -300 0 1 {name=p18 lab=VDD}
 N 580 -300 560 -300 {lab=VBP}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 620 -200 0 1 {name=p21 lab=VSS}
 N 620 -170 620 -140 {lab=XP}
 N 620 -140 620 -110 {lab=XP}
 C {lab_pin.sym} 620 -140 0 1 {name=p22 lab=XP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -80 0 0 {name=MP[24:0] l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -80 0 0 {name=MP l=8u w=5u ng=1 m=25 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -80 0 0 {name=p23 lab=VBN}
 C {lab_pin.sym} 620 -80 0 1 {name=p24 lab=VSS}
 N 620 -50 620 -30 {lab=SP}
@@ -84,7 +84,7 @@ T {2.5 uA a diode unit} 640 -320 0 0 0.2 0.2 {}
 T {VBC follower} 1080 -620 0 0 0.3 0.3 {}
 T {The steering kick on VBC is restored from VDD, not from IREF, so it does not reach VBN.} 1080 -580 0 0 0.2 0.2 {}
 T {The follower is off until VDD is up, so the branch cascodes give no charge to IREF.} 1080 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -420 0 0 {name=MT[1:0] l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -420 0 0 {name=MT l=4u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -450 0 1 {name=p28 lab=VDD}
 C {lab_pin.sym} 1220 -420 0 1 {name=p29 lab=VDD}
 C {lab_pin.sym} 1180 -420 0 0 {name=p30 lab=VBP}

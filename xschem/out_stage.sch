@@ -24,7 +24,7 @@ C {lab_pin.sym} -180 -800 0 1 {name=p12 lab=VSS}
 N -180 -770 -180 -740 {lab=NODE}
 N -180 -740 -180 -710 {lab=NODE}
 C {lab_pin.sym} -180 -740 0 0 {name=p13 lab=NODE}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 -680 0 0 {name=MKA[19:0] l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -680 0 0 {name=MKA l=8u w=5u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 -680 0 0 {name=p14 lab=VBN}
 C {lab_pin.sym} -180 -680 0 1 {name=p15 lab=VSS}
 N -180 -650 -180 -630 {lab=KAS}
@@ -40,7 +40,7 @@ C {sg13g2_pr/rppd.sym} 300 -880 0 0 {name=RPD w=2e-6 l=240e-6 model=rppd body=VS
 C {lab_pin.sym} 300 -910 0 1 {name=p17 lab=VDD}
 N 300 -850 300 -830 {lab=SPD}
 C {lab_pin.sym} 300 -830 0 0 {name=p63 lab=SPD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 -800 0 0 {name=MPD[7:0] l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 -800 0 0 {name=MPD l=8u w=8u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 -800 0 1 {name=p18 lab=VDD}
 N 300 -770 300 -750 {lab=CPD}
 C {lab_pin.sym} 300 -750 0 0 {name=p64 lab=CPD}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 260 -620 0 0 {name=p21 lab=GATE}
 C {lab_pin.sym} 300 -620 0 1 {name=p22 lab=VSS}
 N 300 -590 300 -570 {lab=KRD}
 C {lab_pin.sym} 300 -570 0 0 {name=p66 lab=KRD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 -540 0 0 {name=MKR[19:0] l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 -540 0 0 {name=MKR l=8u w=5u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -540 0 0 {name=p23 lab=VBN}
 C {lab_pin.sym} 300 -540 0 1 {name=p24 lab=VSS}
 N 300 -510 300 -490 {lab=KRS}
@@ -72,7 +72,7 @@ C {sg13g2_pr/rppd.sym} 700 -880 0 0 {name=RPO w=2e-6 l=240e-6 model=rppd body=VS
 C {lab_pin.sym} 700 -910 0 1 {name=p26 lab=VDD}
 N 700 -850 700 -830 {lab=SPO}
 C {lab_pin.sym} 700 -830 0 0 {name=p68 lab=SPO}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 -800 0 0 {name=MPO[7:0] l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 -800 0 0 {name=MPO l=8u w=8u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -800 0 1 {name=p27 lab=VDD}
 N 700 -770 700 -750 {lab=CPO}
 C {lab_pin.sym} 700 -750 0 0 {name=p69 lab=CPO}
@@ -98,7 +98,7 @@ N 1040 -830 1100 -830 {lab=VCP}
 N 1100 -850 1100 -830 {lab=VCP}
 N 1100 -830 1100 -810 {lab=VCP}
 C {lab_pin.sym} 1040 -830 0 0 {name=p33 lab=VCP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -780 0 0 {name=MBB[3:0] l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -780 0 0 {name=MBB l=8u w=5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -780 0 0 {name=p34 lab=VBN}
 C {lab_pin.sym} 1100 -780 0 1 {name=p35 lab=VSS}
 N 1100 -750 1100 -730 {lab=BBS}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 2200 -880 0 1 {name=p50 lab=VDD}
 N 2200 -850 2200 -840 {lab=G2}
 N 2200 -840 2200 -740 {lab=G2}
 N 2200 -740 2200 -670 {lab=G2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2180 -640 0 0 {name=MN2[1:0] l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2180 -640 0 0 {name=MN2 l=16u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2200 -640 0 1 {name=p51 lab=VSS}
 C {lab_pin.sym} 2200 -610 0 1 {name=p52 lab=VSS}
 N 2200 -740 2360 -740 {lab=G2}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 2400 -740 0 1 {name=p54 lab=VSS}
 C {lab_pin.sym} 2400 -710 0 1 {name=p55 lab=DUMP}
 N 2400 -710 3300 -710 {lab=DUMP}
 N 3300 -710 3300 -670 {lab=DUMP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3280 -640 0 0 {name=MB[31:0] l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3280 -640 0 0 {name=MB l=8u w=5u ng=1 m=32 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3260 -640 0 0 {name=p77 lab=VBN}
 C {lab_pin.sym} 3300 -640 0 1 {name=p78 lab=VSS}
 N 3300 -610 3300 -590 {lab=BS}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 3300 -530 0 1 {name=p80 lab=VSS}
 C {sg13g2_pr/rppd.sym} 2400 -600 0 0 {name=RD[3:0] w=2.5e-6 l=77.02e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -630 0 1 {name=p56 lab=DUMP,RC[2:0]}
 C {lab_pin.sym} 2400 -570 0 1 {name=p57 lab=RC[2:0],LOW}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2380 -480 0 0 {name=MQ[7:0] l=8u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 -480 0 0 {name=MQ l=8u w=5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 -510 0 1 {name=p58 lab=LOW}
 C {lab_pin.sym} 2360 -480 0 0 {name=p59 lab=VBN}
 C {lab_pin.sym} 2400 -480 0 1 {name=p60 lab=VSS}

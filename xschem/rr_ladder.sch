@@ -54,42 +54,42 @@ C {lab_pin.sym} 0 -400 0 0 {name=ln2 lab=N2}
 C {lab_pin.sym} 0 -600 0 0 {name=ln3 lab=N3}
 C {lab_pin.sym} 0 -800 0 0 {name=ln4 lab=N4}
 C {lab_pin.sym} 0 -1000 0 0 {name=ln5 lab=N5}
-C {sg13g2_pr/sg13_hv_nmos.sym} 20 -30 2 0 {name=MDA0[1:0] l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 -30 2 0 {name=MDA0 l=0.45u w=40u ng=8 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 -30 0 1 {name=lg0 lab=VDD}
 C {lab_pin.sym} 0 -30 0 0 {name=lb0 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 -170 0 0 {name=RS0 w=2.5e-6 l=77.02e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 0 -60 0 -100 {lab=A0}
 N 0 -100 0 -140 {lab=A0}
 C {lab_pin.sym} 0 -100 0 0 {name=la0 lab=A0}
-C {sg13g2_pr/sg13_hv_nmos.sym} 20 -230 2 0 {name=MDA1[1:0] l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 -230 2 0 {name=MDA1 l=0.45u w=40u ng=8 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 -230 0 1 {name=lg1 lab=VDD}
 C {lab_pin.sym} 0 -230 0 0 {name=lb1 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 -370 0 0 {name=RS1 w=2.5e-6 l=77.02e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 0 -260 0 -300 {lab=A1}
 N 0 -300 0 -340 {lab=A1}
 C {lab_pin.sym} 0 -300 0 0 {name=la1 lab=A1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 20 -430 2 0 {name=MDA2[1:0] l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 -430 2 0 {name=MDA2 l=0.45u w=40u ng=8 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 -430 0 1 {name=lg2 lab=VDD}
 C {lab_pin.sym} 0 -430 0 0 {name=lb2 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 -570 0 0 {name=RS2 w=2.5e-6 l=77.02e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 0 -460 0 -500 {lab=A2}
 N 0 -500 0 -540 {lab=A2}
 C {lab_pin.sym} 0 -500 0 0 {name=la2 lab=A2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 20 -630 2 0 {name=MDA3[1:0] l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 -630 2 0 {name=MDA3 l=0.45u w=40u ng=8 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 -630 0 1 {name=lg3 lab=VDD}
 C {lab_pin.sym} 0 -630 0 0 {name=lb3 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 -770 0 0 {name=RS3 w=2.5e-6 l=77.02e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 0 -660 0 -700 {lab=A3}
 N 0 -700 0 -740 {lab=A3}
 C {lab_pin.sym} 0 -700 0 0 {name=la3 lab=A3}
-C {sg13g2_pr/sg13_hv_nmos.sym} 20 -830 2 0 {name=MDA4[1:0] l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 -830 2 0 {name=MDA4 l=0.45u w=40u ng=8 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 -830 0 1 {name=lg4 lab=VDD}
 C {lab_pin.sym} 0 -830 0 0 {name=lb4 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 -970 0 0 {name=RS4 w=2.5e-6 l=77.02e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 0 -860 0 -900 {lab=A4}
 N 0 -900 0 -940 {lab=A4}
 C {lab_pin.sym} 0 -900 0 0 {name=la4 lab=A4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 20 -1030 2 0 {name=MDA5[1:0] l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 -1030 2 0 {name=MDA5 l=0.45u w=40u ng=8 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 -1030 0 1 {name=lg5 lab=VDD}
 C {lab_pin.sym} 0 -1030 0 0 {name=lb5 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 -1170 0 0 {name=RS5 w=2.5e-6 l=77.02e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
