@@ -195,6 +195,20 @@ Start point from zero fails in some samples
    iterations and ran every point without a fallback, and a start point takes
    about 2 s instead of 5 s to 10 s of gmin stepping.
 
+Op-amp devices kept as separate instances
+   With the op-amp's four tail and eight second-stage devices also written
+   with m = N, the slow corner's start point converged only through ngspice's
+   transient operating point in the dnl, compliance and stability benches of
+   the clean-clone CI run of ace51cd, and with gmin stepping from zero it
+   reached a false solution with NODE at -0.57 V. The corner's circuit is the
+   same with either form, so the cause is numerical. Going back to separate
+   instances in either the op-amp or the bias mirror gave a direct start at
+   slow again, from zero and from the typical start point. The op-amp's are
+   separate instances again, which adds ten instances. With them, the start
+   points of the dnl bench at all four corners and in all 40 samples at tt,
+   and of the stability bench at all four corners, converged without the
+   transient fallback.
+
 Common nodes at the pin's high end
    The first nodesets put an on branch's COM net at the pin voltage. With the
    pin at VDD - 0.8 V the switch works as a cascode and COM sits at its dump
@@ -332,12 +346,12 @@ CI time with the agreement bench
    copy at each code would save nothing. Resetting is the larger part, about
    1 ms for each MOS instance, because the kit's mismatch subcircuit expands
    its parameter library inside every instance (1000 instances took 1 s to
-   parse). The parallel unit devices of bias_mirror, opamp, out_stage and the
+   parse). The parallel unit devices of bias_mirror, out_stage and the
    ladder's arm dummies were drawn as buses of separate instances. They are
    now single devices with m = N, which the kit's mismatch scales by
    1/sqrt(m), so their statistics are those of N separately drawn units. Only
    the 3 nm width and length draws become common to the N units, 0.06 % of a
-   5 um width. The core fell from about 1020 instances to 860. In work-tree
+   5 um width. The core fell from about 1020 instances to 870. In work-tree
    runs at tt an agreement copy run alone took 27 s against 38 s, and a dnl
    sample took 122 s to 148 s with eight side by side, against 150 s to 172 s
    in the clean-clone CI run of ff55e1f.

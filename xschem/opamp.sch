@@ -17,7 +17,7 @@ C {ipin.sym} 240 -400 0 0 {name=p3 lab=VBP}
 C {ipin.sym} 500 -280 2 0 {name=p4 lab=INP}
 C {ipin.sym} 140 -280 0 0 {name=p5 lab=INN}
 C {opin.sym} 780 -280 0 0 {name=p6 lab=OUT}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=MT l=4u w=4u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=MT[3:0] l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 320 -400 0 1 {name=l2 lab=VDD}
 N 240 -400 280 -400 {lab=VBP}
@@ -54,7 +54,7 @@ N 420 -220 560 -220 {lab=OUT1}
 N 560 -220 560 -160 {lab=OUT1}
 N 560 -160 580 -160 {lab=OUT1}
 C {lab_pin.sym} 500 -220 0 1 {name=l11 lab=OUT1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=MP2 l=4u w=4u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=MP2[7:0] l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -160 0 0 {name=MN2 l=4u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l12 lab=VDD}
 C {lab_pin.sym} 620 -400 0 1 {name=l13 lab=VDD}
