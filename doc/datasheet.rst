@@ -102,9 +102,9 @@ offset enters through the ladder's conductance between NODE and the dump bus.
 The unit, resistor and op-amp spreads and the operating point come from
 ngspice runs of the drawn cells at the same corner, and each code gets a draw
 of the output current noise over 1 Hz to 10 kHz (1.08 nA rms at tt in the
-clean-clone CI run of commit a08fa25). That noise is an estimate from a .noise
+clean-clone CI run of commit 582caf4). That noise is an estimate from a .noise
 analysis of the bias, the array and the ladder at full scale, without the
-op-amp, M_rc and the keep-alive pair. Over 1 Hz to 1 MHz it gives 5.18 nA in
+op-amp, M_rc and the keep-alive pair. Over 1 Hz to 1 MHz it gives 5.17 nA in
 that run, against 5.17 nA from a .noise analysis of the whole core at tt in a
 work-tree run of commit b3f1c7a, so the parts left out add little.
 
@@ -114,10 +114,10 @@ Model against transistors
 The agreement bench draws 20 copies of the analog core at tt, each with its
 own seed, and feeds the model each copy's drawn unit thresholds and mobility
 factors, resistor values and op-amp offset. In the clean-clone CI run of
-commit a08fa25 the worst paired difference at the seven MSB carries is
-0.090 LSB (sample 1) and 0.082 LSB (sample 2), against 0.15 LSB. Over the
-140 carries of each sample the model reads 0.017 LSB and 0.020 LSB below the
-transistors on average, with a spread of 0.026 LSB and 0.022 LSB.
+commit 582caf4 the worst paired difference at the seven MSB carries is
+0.086 LSB (sample 1) and 0.099 LSB (sample 2), against 0.15 LSB. Over the
+140 carries of each sample the model reads 0.025 LSB and 0.021 LSB below the
+transistors on average, with a spread of 0.026 LSB and 0.027 LSB.
 
 The recorded run sweep_1024 (``make sweep``, commit a08fa25) solves all 1024
 codes of one drawn copy at tt for each of two seeds. The transistors give a

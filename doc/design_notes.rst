@@ -351,7 +351,13 @@ CI time with the agreement bench
    now single devices with m = N, which the kit's mismatch scales by
    1/sqrt(m), so their statistics are those of N separately drawn units. Only
    the 3 nm width and length draws become common to the N units, 0.06 % of a
-   5 um width. The core fell from about 1020 instances to 870. In work-tree
-   runs at tt an agreement copy run alone took 27 s against 38 s, and a dnl
-   sample took 122 s to 148 s with eight side by side, against 150 s to 172 s
-   in the clean-clone CI run of ff55e1f.
+   5 um width. The core fell from about 1020 instances to 870. At the corners,
+   where nothing is drawn, the two forms are the same circuit, and the
+   clean-clone CI run of ace51cd repeated every corner figure of ff55e1f
+   within 0.01 % except function_corners at slow (0.134 % against 0.131 %).
+
+   With the typical start point as well, the clean-clone CI run of 582caf4
+   took 26.2 minutes (ace51cd, with the op-amp's devices also merged, 25.1
+   minutes). Its dnl samples took 120 s on average against 160 s in the run
+   of ff55e1f, the agreement bench started 14.3 minutes into the spec check
+   and ran for 9.5, and the planted faults took 1.8 minutes after it.

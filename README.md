@@ -18,19 +18,19 @@ The three MSBs drive seven equal thermometer branches of 128 LSB, each degenerat
 
 ## Results
 
-The msb_array core is simulated from its extracted layout (capacitance only) in every whole-circuit bench and in the model's own ngspice runs, and the other blocks are schematics. The figures below come from `.ci/run` (`make test`, that is `signoff run` on both configurations) on a clean clone of commit a08fa25, which took 29.3 minutes on 8 cores, with the worst corner named. A second clean-clone run, of ff55e1f (the same benches, with the model decks' preamble written once), gave the same figures in 31.4 minutes, so the whole sign-off sits at the 30-minute aim and passes it on some runs (design notes, CI time). emeladder is signed off (SIGNOFF PASS). msb_array stays open on one row that signoff refuses while the bias mirror has no layout, listed in `signoff/pending`. The datasheet, `doc/datasheet.rst`, gives every row at every corner.
+The msb_array core is simulated from its extracted layout (capacitance only) in every whole-circuit bench and in the model's own ngspice runs, and the other blocks are schematics. The figures below come from `.ci/run` (`make test`, that is `signoff run` on both configurations) on a clean clone of commit 582caf4, which took 26.2 minutes on 8 cores, with the worst corner named. A clean-clone run of ace51cd, whose op-amp also had its parallel devices written as one, took 25.1 minutes (design notes, CI time). emeladder is signed off (SIGNOFF PASS). msb_array stays open on one row that signoff refuses while the bias mirror has no layout, listed in `signoff/pending`. The datasheet, `doc/datasheet.rst`, gives every row at every corner.
 
 | Row | Limit | Figure | Worst corner | Source | State |
 |---|---|---|---|---|---|
 | function_typical | at most 2 % | 0.115 % | tt | extracted core | met |
 | function_corners | at most 4 % | 0.131 % | slow | extracted core | met |
 | carry_dnl | at most 0.5 LSB | 0.035 LSB | fast | extracted core | met |
-| carry_dnl_mismatch | at most 0.9 LSB, 40 runs | 0.531 LSB (sample 34) | tt | extracted core | met |
+| carry_dnl_mismatch | at most 0.9 LSB, 40 runs | 0.455 LSB (sample 30) | tt | extracted core | met |
 | carry_dnl_stretch (stretch) | at most 0.25 LSB | 0.027 LSB | tt | extracted core | met |
-| inl_yield | at most 1.0 LSB, 99th percentile of 500 draws | 0.672 LSB (fast, sample 2) | fast | model | met |
-| inl_stretch (stretch) | at most 0.5 LSB | 0.616 LSB (sample 2) | tt | model | missed, gates nothing |
+| inl_yield | at most 1.0 LSB, 99th percentile of 500 draws | 0.671 LSB (fast, sample 1) | fast | model | met |
+| inl_stretch (stretch) | at most 0.5 LSB | 0.617 LSB (sample 1) | tt | model | missed, gates nothing |
 | gradient_inl | at most 0.25 LSB | 0.0009 LSB | slow_hot | model | met |
-| model_agreement | at most 0.15 LSB | 0.090 LSB (sample 1) | tt | model against 20 extracted-core copies | met |
+| model_agreement | at most 0.15 LSB | 0.099 LSB (sample 2) | tt | model against 20 extracted-core copies | met |
 | compliance | at most 0.25 LSB | 0.098 LSB | slow | extracted core | met |
 | settling | at most 2 us | 0.89 us | slow | extracted core | met |
 | supply_current | at most 200 uA | 186 uA | tt | extracted core | met |
@@ -40,7 +40,7 @@ The msb_array core is simulated from its extracted layout (capacitance only) in 
 | flow_violations | 0 | 0 | | OpenROAD flow | met |
 | ladder_bit_weights (project) | at most 0.5 LSB | 0.018 LSB | fast | extracted core | met |
 | zero_code_current (project) | at most 50 nA | 7.4 nA | fast | extracted core | met |
-| zero_code_current_mismatch (project) | at most 50 nA, 40 runs | 31.5 nA (sample 9) | tt | extracted core | met |
+| zero_code_current_mismatch (project) | at most 50 nA, 40 runs | 31.7 nA (sample 37) | tt | extracted core | met |
 | iref_startup (project) | at most 1.5 V | 1.41 V | slow | extracted core | met |
 | carry_settling (project) | at most 2 us | 1.16 us | slow_hot | extracted core | met |
 | msb_array branch_match | at most 0.2 LSB | 0.056 LSB | slow_hot | extracted array, bias mirror schematic | open (tool) |
