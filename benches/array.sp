@@ -6,8 +6,10 @@ Xiref IREF 0 iref_source
 Xbias VDD 0 IREF VBN VBC VBP XR bias_mirror
 Xarray 0 VBN VBC T1 T2 T3 T4 T5 T6 T7 LF msb_array
 
-* thermometer outputs at the low end of their range
-Vhold hold 0 0.5
+* Hold the thermometer outputs at the COM level of the pin's low end first. The high
+* level is the pin's high end less the switch drop, where the on switch works as a cascode.
+Vhigh high 0 {vdd - 0.81}
+Vhold hold 0 0.79
 VT1 hold T1 0
 VT2 hold T2 0
 VT3 hold T3 0
@@ -24,20 +26,41 @@ VLF feed LF 0
 .option reltol=1e-5
 
 .control
-op
-let feed = i(vlf)
-let worst = 0
-foreach k 1 2 3 4 5 6 7
-  let difference = (i(vt$k) - feed) / 100n
-  echo "branch_difference_lsb_$k = $&difference"
-  if abs(difference) > worst
-    let worst = abs(difference)
+set worst_low = 0
+set worst_high = 0
+* solve at the low level, then at the high one
+foreach level low high
+  op
+
+  * compare every branch with the feed
+  let feed = i(vlf)
+  let worst = 0
+  foreach k 1 2 3 4 5 6 7
+    let difference = (i(vt$k) - feed) / 100n
+    echo "branch_difference_{$level}_lsb_$k = $&difference"
+    if abs(difference) > worst
+      let worst = abs(difference)
+    end
   end
+  let feed_ua = feed * 1e6
+  let com = v(hold)
+  let xr = v(XR)
+  echo "com_{$level}_v = $&com"
+  echo "feed_current_{$level}_ua = $&feed_ua"
+  echo "xr_{$level}_v = $&xr"
+  echo "branch_error_{$level}_lsb = $&worst"
+  set worst_$level = "$&worst"
+
+  * move the outputs to the high level for the next pass
+  let high_level = v(high)
+  alter vhold dc = $&high_level
 end
-let feed_ua = feed * 1e6
-let xr = v(XR)
-echo "feed_current_ua = $&feed_ua"
-echo "xr_v = $&xr"
+
+* report the worse level
+let worst = $worst_low
+if $worst_high > worst
+  let worst = $worst_high
+end
 echo "branch_error_lsb = $&worst"
 .endc
 .end
