@@ -116,6 +116,11 @@ plots: all
 	$(PYTHON) scripts/plots/msb_array_layout.py build/layout/msb_array.gds
 	$(PYTHON) scripts/plots/sweep.py sweep_1024
 
+# carries of the core with the drawn array extracted with wire resistance
+.PHONY: dnl_rc
+dnl_rc: all
+	$(RECORD) dnl_rc dnl --config runs/dnl_rc.toml --corners tt,slow_hot --jobs 2
+
 # carry DNL over 200 mismatch seeds at typical, for the tail
 .PHONY: carry_tail
 carry_tail: all
@@ -130,7 +135,7 @@ typical: all
 # msb_array layout, drawn by Magic from the placement table
 PYTHON_EXE ?= $(PYTHON)
 .PHONY: layout
-layout: build/layout/msb_array.gds build/layout/msb_array_rules.log
+layout: build/layout/msb_array.gds build/layout/msb_array_rules.log build/layout/msb_array_leads.log
 
 build/layout/msb_array.gds: layout/msb_array.tcl layout/placement.csv layout/extblock.py
 	@mkdir -p build/layout
@@ -141,3 +146,10 @@ build/layout/msb_array.gds: layout/msb_array.tcl layout/placement.csv layout/ext
 build/layout/msb_array_rules.log: build/layout/msb_array.gds scripts/layout_rules.py
 	$(PYTHON) scripts/layout_rules.py $< > $@.part || (cat $@.part; exit 1)
 	mv $@.part $@
+
+# resistance of every resistor lead and of the tail bar, from the drawn geometry and the kit's typical values
+build/layout/msb_array_leads.log: build/layout/msb_array.gds scripts/lead_resistance.py
+	$(PYTHON) scripts/lead_resistance.py $< --itf $(PDK_ROOT)/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf \
+		> $@.part 2>&1 || (cat $@.part; exit 1)
+	mv $@.part $@
+	tail -n 4 $@

@@ -45,15 +45,16 @@ class Placement:
 
 
 def read_placement(path):
-    """Read layout/placement.csv, refusing a missing, repeated or garbled row."""
+    """Read layout/placement.csv, refusing a missing, repeated or garbled row. Lines starting with # are comments."""
     with open(path, newline="") as handle:
-        rows = list(csv.reader(handle))
-    if not rows or [word.strip() for word in rows[0]] != COLUMNS:
+        rows = [(number, row) for number, row in enumerate(csv.reader(handle), start=1)
+                if not (row and row[0].startswith("#"))]
+    if not rows or [word.strip() for word in rows[0][1]] != COLUMNS:
         raise PlacementError(f"{path}: the header must be {','.join(COLUMNS)}")
 
     names = set()
     units, resistors = [], []
-    for number, row in enumerate(rows[1:], start=2):
+    for number, row in rows[1:]:
         if not row or not "".join(row).strip():
             continue
         if len(row) != len(COLUMNS):

@@ -95,9 +95,14 @@ set units {}
 set cascodes {}
 set resistors {}
 set handle [open $table]
-gets $handle
+set header {}
 while {[gets $handle line] >= 0} {
-    if {$line eq {}} continue
+    if {$line eq {} || [string index $line 0] eq "#"} continue
+    if {$header eq {}} {
+        set header $line
+        if {$header ne "name,kind,branch,x,y,orient"} { error "$table: the header must be name,kind,branch,x,y,orient" }
+        continue
+    }
     lassign [split $line ,] name kind branch x y orient
     switch $kind {
         unit     { lappend units [list $name $branch $x $y $orient] }
@@ -253,40 +258,117 @@ set gate_xs [lsort -real $gate_xs]
 rect metal1 [lindex $gate_xs 0] [expr {$cascode_y + 5.045}] [lindex $gate_xs end] [expr {$cascode_y + 5.345}]
 pin VBC metal1 [lindex $gate_xs 0] [expr {$cascode_y + 5.045}] [expr {[lindex $gate_xs 0] + 0.5}] [expr {$cascode_y + 5.345}]
 
-# Place the resistor row, left ends to the branch sources, right ends to a VSS bar
-set lowest(0) 1e9
-foreach resistor $resistors {
-    lassign $resistor name branch x y orient
-    place msb_rppd $resistor_bounds $name $x $y $orient
-    set head [expr {$x - 115.84}]
-    set tail [expr {$x + 115.84}]
-    lappend heads $head $y
-    set bar_x $tail
-    if {$branch == 0} {
-        cut via2 $head $y
-        cut via2 $tail $y
-        wire metal3 $head $y $tail $y
-        continue
-    }
-    set source_x($branch) [expr {$spine($branch,x) + 6.0}]
-    cut via2 $head $y
-    wire metal3 $head $y $source_x($branch) $y
-    cut via3 $source_x($branch) $y
-    if {![info exists lowest($branch)] || $y < $lowest($branch)} { set lowest($branch) $y }
-}
-set resistor_ys [lsort -real [lmap resistor $resistors {lindex $resistor 3}]]
-rect metal2 [expr {$bar_x - 0.185}] [expr {[lindex $resistor_ys 0] - 0.93}] [expr {$bar_x + 0.185}] [expr {$bottom_tap + 0.18}]
-rect metal1 $right [expr {$bottom_tap - 0.15}] [expr {$bar_x + 0.185}] [expr {$bottom_tap + 0.15}]
-cut via1 $bar_x $bottom_tap
-pin VSS metal1 [expr {$left - 0.3}] [expr {$bottom_tap - 0.15}] [expr {$left + 0.3}] [expr {$bottom_tap + 0.15}]
-
-# Join each net's tracks with a fourth-metal spine
+# Find each branch's source spine and the lowest source track it joins
 set first_drain [drain_track [lindex $drain_mids 0] 1]
 set last_source [source_track [lindex $source_mids end] 9]
 for {set branch 1} {$branch <= 8} {incr branch} {
+    set source_x($branch) [expr {$spine($branch,x) + 6.0}]
+    set first_source($branch) [source_track [lindex $source_mids 0] $branch]
+}
+
+# Set the lead geometry. Every lead runs on third metal along its own resistor, takes a
+# fourth-metal column up to its branch's junction below the grid, and meets the spine's wide stem there.
+set resistor_ys [lsort -real -unique [lmap resistor $resistors {lindex $resistor 3}]]
+set junction_y [expr {$bottom_tap - 2.5}]
+set pad 0.95
+set column_offset 2.0
+set column_width 1.5
+set stem_width 1.9
+set widest_lead 3.0
+
+# Size the third-metal run of every lead so that all leads hold the same number of squares. The
+# squares of the pads, vias and junction are the same for every lead, so only the straight runs count.
+set target 0
+foreach resistor $resistors {
+    lassign $resistor name branch x y orient
+    if {$branch == 0} continue
+    set lead_head($name) [expr {$x - 115.84}]
+    set lead_column($name) [expr {$source_x($branch) + ([string index $name end] eq "A" ? -1 : 1) * $column_offset}]
+    set lead_run($name) [expr {$lead_column($name) - $pad - $lead_head($name) - 0.185}]
+    set lead_rise($name) [expr {abs($junction_y - $y) - 2 * $pad}]
+    set lead_fixed($name) [expr {$lead_rise($name) / $column_width \
+        + ($first_source($branch) + 0.18 - $junction_y - $pad) / $stem_width}]
+    set target [expr {max($target, $lead_run($name) / $widest_lead + $lead_fixed($name))}]
+}
+
+# Place the resistor row
+foreach resistor $resistors {
+    lassign $resistor name branch x y orient
+    place msb_rppd $resistor_bounds $name $x $y $orient
+    set tail [expr {$x + 115.84}]
+
+    # Short each dummy and leave its tail on the VSS bar
+    if {$branch == 0} {
+        set head_x [expr {$x - 115.84}]
+        cut via2 $head_x $y
+        cut via2 $tail $y
+        wire metal3 $head_x $y $tail $y
+        continue
+    }
+
+    # Join the head to third metal through an array of vias
+    set pad_left [expr {$lead_head($name) - 1.95}]
+    set pad_right [expr {$lead_head($name) + 0.185}]
+    rect metal2 $pad_left [expr {$y - $pad}] $pad_right [expr {$y + $pad}]
+    rect metal3 $pad_left [expr {$y - $pad}] $pad_right [expr {$y + $pad}]
+    rect via2 [expr {$pad_left + 0.1}] [expr {$y - 0.85}] [expr {$pad_right - 0.1}] [expr {$y + 0.85}]
+
+    # Run the lead at its width to the column pad
+    set width [expr {round(100.0 * $lead_run($name) / ($target - $lead_fixed($name))) / 100.0}]
+    rect metal3 $pad_right [expr {$y - $width / 2}] [expr {$lead_column($name) - $pad}] [expr {$y + $width / 2}]
+    set lead_x $lead_column($name)
+    rect metal3 [expr {$lead_x - $pad}] [expr {$y - $pad}] [expr {$lead_x + $pad}] [expr {$y + $pad}]
+    rect metal4 [expr {$lead_x - $pad}] [expr {$y - $pad}] [expr {$lead_x + $pad}] [expr {$y + $pad}]
+    rect via3 [expr {$lead_x - 0.85}] [expr {$y - 0.85}] [expr {$lead_x + 0.85}] [expr {$y + 0.85}]
+
+    # Rise to the branch's junction
+    set toward [expr {$junction_y > $y ? 1 : -1}]
+    rect metal4 [expr {$lead_x - $column_width / 2}] [expr {$y + $toward * $pad}] \
+        [expr {$lead_x + $column_width / 2}] [expr {$junction_y - $toward * $pad}]
+}
+puts "lead squares [format %.1f $target]"
+
+# Join each branch's two columns at its junction and rise to the grid on a wide stem. The label marks
+# where the leads end, at the spine's lowest source track.
+for {set branch 1} {$branch <= 8} {incr branch} {
+    set x $source_x($branch)
+    set reach [expr {$column_offset + $column_width / 2}]
+    rect metal4 [expr {$x - $reach}] [expr {$junction_y - $pad}] [expr {$x + $reach}] [expr {$junction_y + $pad}]
+    rect metal4 [expr {$x - $stem_width / 2}] [expr {$junction_y + $pad}] \
+        [expr {$x + $stem_width / 2}] [expr {$first_source($branch) + 0.18}]
+    box values [format %.3fum $x] [format %.3fum $first_source($branch)] [format %.3fum $x] [format %.3fum $first_source($branch)]
+    label S$branch center metal4
+}
+
+# Tie the tails to a wide second-metal bar, and the bar's two ends through via arrays to a strap of the
+# third to fifth metals over it. VSS is labelled at the strap's middle, so both ends of the bar sit at the
+# same potential.
+set bar_left [expr {[lindex $resistors 0 2] + 115.84 - 0.185}]
+set bar_right [expr {$bar_left + 10.0}]
+set bar_bottom [expr {[lindex $resistor_ys 0] - 2.4}]
+set bar_top [expr {max($junction_y + 0.9, [lindex $resistor_ys end] + 2.4)}]
+set strap_left [expr {$bar_left + 0.9}]
+set strap_y [expr {($bar_bottom + $bar_top) / 2}]
+rect metal2 $bar_left $bar_bottom $bar_right $bar_top
+foreach layer {metal3 metal4 metal5} { rect $layer $strap_left $bar_bottom $bar_right $bar_top }
+foreach {low high vias} [list $bar_bottom [expr {$bar_bottom + 1.4}] {via2 via3 via4} \
+        [expr {$bar_top - 1.4}] $bar_top {via2 via3 via4} \
+        [expr {$strap_y - 0.7}] [expr {$strap_y + 0.7}] {via3 via4}] {
+    foreach via $vias { rect $via [expr {$strap_left + 0.1}] [expr {$low + 0.1}] [expr {$bar_right - 0.1}] [expr {$high - 0.1}] }
+}
+set strap_x [expr {($strap_left + $bar_right) / 2}]
+pin VSS metal5 [expr {$strap_x - 0.5}] [expr {$strap_y - 0.5}] [expr {$strap_x + 0.5}] [expr {$strap_y + 0.5}]
+
+# Tie the substrate taps to the bar's upper end
+rect metal2 [expr {$bar_left + 0.1}] $junction_y [expr {$bar_left + 0.6}] [expr {$bottom_tap + 0.2}]
+rect metal1 $right [expr {$bottom_tap - 0.15}] [expr {$bar_left + 0.6}] [expr {$bottom_tap + 0.15}]
+cut via1 [expr {$bar_left + 0.35}] $bottom_tap
+
+# Join each net's tracks with a fourth-metal spine
+for {set branch 1} {$branch <= 8} {incr branch} {
     wire metal4 $spine($branch,x) [expr {$first_drain - 0.5}] $spine($branch,x) $spine($branch,top)
     foreach mid $drain_mids { cut via3 $spine($branch,x) [drain_track $mid $branch] }
-    wire metal4 $source_x($branch) $lowest($branch) $source_x($branch) $last_source
+    wire metal4 $source_x($branch) $first_source($branch) $source_x($branch) $last_source
     foreach mid $source_mids { cut via3 $source_x($branch) [source_track $mid $branch] }
 }
 pin LF metal4 [expr {$spine(8,x) - 0.18}] [expr {$spine(8,top) - 0.68}] [expr {$spine(8,x) + 0.18}] [expr {$spine(8,top) + 0.18}]
