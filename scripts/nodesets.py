@@ -109,11 +109,14 @@ def main():
         else:
             captured.append(name)
 
-    # a branch common node sits at the pin while it is on, or below its dump level
-    steered = {}
+    # a branch common node, and the switches' node above the switch cascode, sit at the
+    # pin while the branch is on, or below their dump level, which caps them
+    steered, switched = {}, {}
     for name, cell, net, bindings in found:
         if cell == "steer_branch" and net in LATCH_NETS[cell]:
             steered[bindings["com"]] = switch_parameter(bindings["in"])
+        if cell == "steer_branch" and net == "comi":
+            switched[name] = switch_parameter(bindings["in"])
 
     # first guess of the captured nets, zero or the typical start point
     start = {}
@@ -141,8 +144,8 @@ def main():
         lines.append(f".nodeset v({name})={{{expression}}}")
     for index, name in enumerate(captured):
         start = f"(1-side)*low{index}+side*high{index}"
-        if name in steered:
-            bit = steered[name]
+        if name in steered or name in switched:
+            bit = steered.get(name) or switched[name]
             lines.append(f".nodeset v({name})={{{bit}*min(pin,{start})+(1-{bit})*({start})}}")
         else:
             lines.append(f".nodeset v({name})={{{start}}}")

@@ -12,11 +12,20 @@ CONFIG = "runs/runs.toml"
 
 
 def commit():
+    """The commit that a record names, refusing a tree that differs from it.
+
+    The records themselves under doc/runs may differ, so that one make target can write several.
+    """
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                          capture_output=True, text=True).stdout.strip() or "none"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                          capture_output=True, text=True).stdout.strip()
+    if not head:
+        sys.exit("record_run: no commit to name; run from a clone of the project")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", ".", ":(exclude)doc/runs"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
-    return head + (" with uncommitted changes" if dirty else "")
+    if dirty:
+        sys.exit("record_run: the tree has changes that no commit holds, so a record of it could not be "
+                 "made again:\n" + dirty)
+    return head
 
 
 def sample_tails(folder):

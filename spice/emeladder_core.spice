@@ -4,17 +4,17 @@
 .subckt emeladder_loop VDD VDDD VSS IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6 OPOUT GATE
 
 * bias and current array
-Xbias VDD VSS IREF VBN VBC VBP XR bias_mirror
+Xbias VDD VSS IREF VBN VBC VBP XR VCS bias_mirror
 Xarray VSS VBN VBC COM1 COM2 COM3 COM4 COM5 COM6 COM7 FEED msb_array
 
 * thermometer steering, dump to VDD
-Xsteer1 VDD VDDD VSS T1 COM1 IOUT VDD steer_branch
-Xsteer2 VDD VDDD VSS T2 COM2 IOUT VDD steer_branch
-Xsteer3 VDD VDDD VSS T3 COM3 IOUT VDD steer_branch
-Xsteer4 VDD VDDD VSS T4 COM4 IOUT VDD steer_branch
-Xsteer5 VDD VDDD VSS T5 COM5 IOUT VDD steer_branch
-Xsteer6 VDD VDDD VSS T6 COM6 IOUT VDD steer_branch
-Xsteer7 VDD VDDD VSS T7 COM7 IOUT VDD steer_branch
+Xsteer1 VDD VDDD VSS T1 COM1 IOUT VDD VCS steer_branch
+Xsteer2 VDD VDDD VSS T2 COM2 IOUT VDD VCS steer_branch
+Xsteer3 VDD VDDD VSS T3 COM3 IOUT VDD VCS steer_branch
+Xsteer4 VDD VDDD VSS T4 COM4 IOUT VDD VCS steer_branch
+Xsteer5 VDD VDDD VSS T5 COM5 IOUT VDD VCS steer_branch
+Xsteer6 VDD VDDD VSS T6 COM6 IOUT VDD VCS steer_branch
+Xsteer7 VDD VDDD VSS T7 COM7 IOUT VDD VCS steer_branch
 
 * R-2R ladder and its leg switches
 Xladder VDD VSS FEED L0 L1 L2 L3 L4 L5 L6 DUMPBUS rr_ladder
@@ -28,12 +28,13 @@ Xleg6 VDD VDDD VSS B6 L6 NODE DUMPBUS steer_leg
 
 * regulated cascode
 Xamp VDD VSS VBP DUMPBUS NODE OPOUT opamp
-Xout VDD VSS VBP VBN XR GATE NODE DUMPBUS IOUT out_stage
+Xout VDD VSS VBP VBN XR GATE NODE DUMPBUS IOUT VCS out_stage
 
 * estimated wire loads between the blocks
-* NODE and DUMPBUS run across seven leg switches and the op-amp inputs, IOUT to all
-* seven branch switches. The array's own wiring comes from its extracted layout.
+* NODE and DUMPBUS run across seven leg switches and the op-amp inputs, IOUT and VCS
+* to all seven branch switches. The array's own wiring comes from its extracted layout.
 Cw_vbp VBP VSS 100f
+Cw_vcs VCS VSS 100f
 Cw_node NODE VSS 100f
 Cw_dump DUMPBUS VSS 100f
 Cw_iout IOUT VSS 150f

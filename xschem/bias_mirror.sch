@@ -12,6 +12,7 @@ C {opin.sym} -380 -470 0 0 {name=p4 lab=VBN}
 C {opin.sym} -380 -440 0 0 {name=p5 lab=VBC}
 C {opin.sym} -380 -410 0 0 {name=p6 lab=VBP}
 C {opin.sym} -380 -380 0 0 {name=p7 lab=XR}
+C {opin.sym} -380 -350 0 0 {name=p50 lab=VCS}
 
 T {reference leg, 10 uA} -60 -480 0 0 0.3 0.3 {}
 N 20 -370 20 -330 {lab=IREF}
@@ -132,3 +133,42 @@ T {21.6 pF takes the steering kick,} 1440 -210 0 0 0.2 0.2 {}
 T {and the 5 uA tail slews it slowly} 1440 -185 0 0 0.2 0.2 {}
 T {at power-up, so the branches give} 1440 -160 0 0 0.2 0.2 {}
 T {their gate charge to VBN gradually} 1440 -135 0 0 0.2 0.2 {}
+
+T {switch cascode bias VCS} 1880 -620 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -420 0 0 {name=MPS l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1960 -450 0 1 {name=p51 lab=VDD}
+C {lab_pin.sym} 1960 -420 0 1 {name=p52 lab=VDD}
+C {lab_pin.sym} 1920 -420 0 0 {name=p53 lab=VBP}
+N 1960 -390 1960 -350 {lab=VCS}
+N 1960 -350 1960 -330 {lab=VCS}
+N 1900 -350 1960 -350 {lab=VCS}
+N 1900 -350 1900 -300 {lab=VCS}
+N 1900 -300 1920 -300 {lab=VCS}
+N 1960 -350 2080 -350 {lab=VCS}
+N 2080 -350 2080 -330 {lab=VCS}
+C {lab_pin.sym} 2080 -350 0 1 {name=p54 lab=VCS}
+C {sg13g2_pr/cap_cmim.sym} 2080 -300 0 0 {name=CVS model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2080 -270 0 1 {name=p55 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1940 -300 0 0 {name=MD2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1960 -300 0 1 {name=p56 lab=VSS}
+N 1960 -270 1960 -250 {lab=VD1}
+N 1960 -250 1960 -230 {lab=VD1}
+N 1900 -250 1960 -250 {lab=VD1}
+N 1900 -250 1900 -200 {lab=VD1}
+N 1900 -200 1920 -200 {lab=VD1}
+C {lab_pin.sym} 1960 -250 0 1 {name=p57 lab=VD1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1940 -200 0 0 {name=MD1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1960 -200 0 1 {name=p58 lab=VSS}
+N 1960 -170 1960 -150 {lab=VD0}
+N 1960 -150 1960 -130 {lab=VD0}
+N 1900 -150 1960 -150 {lab=VD0}
+N 1900 -150 1900 -100 {lab=VD0}
+N 1900 -100 1920 -100 {lab=VD0}
+C {lab_pin.sym} 1960 -150 0 1 {name=p59 lab=VD0}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1940 -100 0 0 {name=MD0 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1960 -100 0 1 {name=p60 lab=VSS}
+C {lab_pin.sym} 1960 -70 0 1 {name=p61 lab=VSS}
+T {0.6 uA, a quarter of a VBP diode unit} 1980 -440 0 0 0.2 0.2 {}
+T {three hv NMOS gate drops: 2.1 V hot and fast,} 1880 -40 0 0 0.2 0.2 {}
+T {2.9 V cold, tracking the switches' own threshold} 1880 -15 0 0 0.2 0.2 {}
+T {1 pF takes the steering kick through the cascodes' gates} 2100 -310 0 0 0.2 0.2 {}

@@ -14,10 +14,16 @@ C {ipin.sym} -600 -810 0 0 {name=p6 lab=GATE}
 C {iopin.sym} -600 -780 0 0 {name=p7 lab=NODE}
 C {iopin.sym} -600 -750 0 0 {name=p8 lab=DUMP}
 C {iopin.sym} -600 -720 0 0 {name=p9 lab=IOUT}
+C {ipin.sym} -600 -690 0 0 {name=p90 lab=VCS}
 
-T {regulated cascode, keep-alive sink} -260 -980 0 0 0.3 0.3 {}
-N -180 -850 -180 -830 {lab=IOUT}
-C {lab_pin.sym} -180 -850 0 1 {name=p10 lab=IOUT}
+T {regulated cascode, keep-alive sink} -260 -1040 0 0 0.3 0.3 {}
+N -180 -940 -180 -910 {lab=IOUT}
+C {lab_pin.sym} -180 -940 0 1 {name=p10 lab=IOUT}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -880 0 0 {name=MRS l=0.45u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 -880 0 0 {name=p91 lab=VCS}
+C {lab_pin.sym} -180 -880 0 1 {name=p92 lab=VSS}
+N -180 -850 -180 -830 {lab=RCD}
+C {lab_pin.sym} -180 -840 0 0 {name=p93 lab=RCD}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 -800 0 0 {name=MRC l=1u w=240u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 -800 0 0 {name=p11 lab=GATE}
 C {lab_pin.sym} -180 -800 0 1 {name=p12 lab=VSS}
@@ -31,7 +37,9 @@ N -180 -650 -180 -630 {lab=KAS}
 C {lab_pin.sym} -180 -630 0 0 {name=p62 lab=KAS}
 C {sg13g2_pr/rppd.sym} -180 -600 0 0 {name=RKA w=2e-6 l=184.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -180 -570 0 1 {name=p16 lab=VSS}
-T {weak inversion at 20.8 uA, 0.08 V drop} -120 -825 0 0 0.2 0.2 {}
+T {MRC keeps 0.2 V to 0.3 V at the pin's low end} -120 -800 0 0 0.2 0.2 {}
+T {MRS holds RCD near 1.3 V with the pin high, so MRC sees no gate-induced drain leakage} -120 -905 0 0 0.2 0.2 {}
+T {MRS drops 5 mV at 20.8 uA with the pin at 0.8 V} -120 -880 0 0 0.2 0.2 {}
 T {20 units, 8 uA} -120 -705 0 0 0.2 0.2 {}
 T {15 kOhm x 32 / 20} -140 -610 0 0 0.2 0.2 {}
 
@@ -88,9 +96,12 @@ T {half of MRC, holds KRD near NODE} 340 -640 0 0 0.2 0.2 {}
 T {as the keep-alive sink} 340 -560 0 0 0.2 0.2 {}
 T {output cascode} 740 -745 0 0 0.2 0.2 {}
 
-T {return cascode bias} 1000 -980 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -880 0 0 {name=MPB l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 -910 0 1 {name=p31 lab=VDD}
+T {return cascode bias} 1000 -1080 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1100 -960 0 0 {name=RB1 w=0.5e-6 l=650e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 -990 0 1 {name=p31 lab=VDD}
+N 1100 -930 1100 -910 {lab=SPB}
+C {lab_pin.sym} 1100 -920 0 1 {name=p94 lab=SPB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -880 0 0 {name=MPB l=2u w=3.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 -880 0 1 {name=p32 lab=VDD}
 N 1060 -880 1040 -880 {lab=VCP}
 N 1040 -880 1040 -830 {lab=VCP}
@@ -105,7 +116,9 @@ N 1100 -750 1100 -730 {lab=BBS}
 C {lab_pin.sym} 1100 -730 0 0 {name=p70 lab=BBS}
 C {sg13g2_pr/rppd.sym} 1100 -700 0 0 {name=RBB w=1e-6 l=461.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -670 0 1 {name=p36 lab=VSS}
-T {long diode, Vsg sets the mirror drain} 1140 -900 0 0 0.2 0.2 {}
+T {MCO at its own current density and body bias, so} 1140 -900 0 0 0.2 0.2 {}
+T {CPO sits one RB1 drop (0.5 V) below VDD at every corner} 1140 -875 0 0 0.2 0.2 {}
+T {330 kOhm, narrow: its match does not matter} 1140 -970 0 0 0.2 0.2 {}
 T {four units, 1.6 uA} 1140 -805 0 0 0.2 0.2 {}
 T {15 kOhm x 32 / 4} 1120 -710 0 0 0.2 0.2 {}
 

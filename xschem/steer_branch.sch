@@ -8,21 +8,24 @@ T {Thermometer branch steering, break before make} -140 -480 0 0 0.5 0.5 {}
 T {input inverter at VDDD} -100 -330 0 0 0.3 0.3 {}
 T {level shifter to VDD} 260 -330 0 0 0.3 0.3 {}
 T {NOR pair: a gate rises only after the other is low} 620 -400 0 0 0.3 0.3 {}
-T {steering pair} 1260 -330 0 0 0.3 0.3 {}
+T {steering pair and switch cascode} 1260 -330 0 0 0.3 0.3 {}
 T {MPI twice the NMOS: the hv PMOS is weak at 1.08 V} -100 0 0 0 0.2 0.2 {}
 T {MPL long and narrow, so a 1.08 V pull-down wins at ss, -40 C} 260 0 0 0 0.2 0.2 {}
 T {MNL pulls QB down within 2 ns at slow} 260 30 0 0 0.2 0.2 {}
 T {weak 1u pull-ups, strong 2u pull-downs: each NOR trips low,} 620 0 0 0 0.2 0.2 {}
 T {so the conducting switch opens before the other closes} 620 30 0 0 0.2 0.2 {}
-T {DUMP is VDD: an overlap would drive VDD into IOUT} 1260 0 0 0 0.2 0.2 {}
-T {MSON 10 mV at OUT 0.8 V, saturated at VDD - 0.8 V} 1260 30 0 0 0.2 0.2 {}
+T {DUMP is VDD: an overlap would drive VDD into IOUT} 1260 80 0 0 0.2 0.2 {}
+T {MSC, gate at VCS, holds COM near 1.3 V with the pin high, so the} 1260 105 0 0 0.2 0.2 {}
+T {cascode keeps its gain and sees no gate-induced drain leakage} 1260 130 0 0 0.2 0.2 {}
+T {MSC and MSON drop 16 mV to 23 mV at OUT 0.8 V} 1260 155 0 0 0.2 0.2 {}
 C {iopin.sym} -120 -420 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -120 -390 0 0 {name=p2 lab=VDDD}
 C {iopin.sym} -120 -360 0 0 {name=p3 lab=VSS}
 C {ipin.sym} -120 -150 0 0 {name=p4 lab=IN}
-C {iopin.sym} 1380 -40 0 0 {name=p5 lab=COM}
+C {iopin.sym} 1380 40 0 0 {name=p5 lab=COM}
 C {iopin.sym} 1320 -240 3 0 {name=p6 lab=OUT}
 C {iopin.sym} 1440 -240 3 0 {name=p7 lab=DUMP}
+C {ipin.sym} 1240 -30 0 0 {name=p8 lab=VCS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MPI l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MNI l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=VDDD}
@@ -126,8 +129,13 @@ N 1240 -150 1280 -150 {lab=GON}
 N 1480 -150 1520 -150 {lab=GDUMP}
 N 1320 -240 1320 -180 {lab=OUT}
 N 1440 -240 1440 -180 {lab=DUMP}
-N 1320 -120 1320 -90 {lab=COM}
-N 1320 -90 1380 -90 {lab=COM}
-N 1380 -90 1440 -90 {lab=COM}
-N 1440 -90 1440 -120 {lab=COM}
-N 1380 -90 1380 -40 {lab=COM}
+N 1320 -120 1320 -90 {lab=COMI}
+N 1320 -90 1380 -90 {lab=COMI}
+N 1380 -90 1440 -90 {lab=COMI}
+N 1440 -90 1440 -120 {lab=COMI}
+N 1380 -90 1380 -60 {lab=COMI}
+C {lab_pin.sym} 1410 -90 3 0 {name=l48 lab=COMI}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 -30 0 0 {name=MSC l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 -30 0 1 {name=l49 lab=VSS}
+N 1240 -30 1340 -30 {lab=VCS}
+N 1380 0 1380 40 {lab=COM}
