@@ -16,11 +16,32 @@ Xdut VDD VDDD 0 IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6 emeladder_co
 .control
 * Find the start point of each pin end at code 0 from the core's typical start
 * point. Every later point starts from its nodesets: the latches from the code,
-* every other net from the start point of its pin end.
+* every other net from the start point of its pin end. The start points only
+* seed the nodesets, so a fallback there is printed, and one at any later point
+* fails the run.
 echo "dnl: start point, pin end 0"
 op
 let supply_now = v(VDD)
 set supply_text = $&supply_now
+
+* A mismatch sample is told from a corner run by the op-amp pair's drawn
+* threshold shift, which is exactly 0 without mismatch.
+let drawn = abs(@n.xdut.xloop.xamp.xm1.nsg13_hv_pmos[delvto]) + abs(@n.xdut.xloop.xamp.xm2.nsg13_hv_pmos[delvto])
+set drawn_text = $&drawn
+
+* A corner run reads every carry at both pin ends. A mismatch sample reads the
+* MSB and ladder top carries at the high end alone, which at tt without mismatch
+* gave the larger carry DNL (+0.0274 LSB against +0.0172 LSB at each MSB carry,
+* the top carries equal within 0.0001 LSB). Mismatch moves both ends alike, so a
+* draw of the other sign reads up to 0.010 LSB more at the low end, 1 % of the
+* row's limit. I(0) differs by 1.7 nA between the ends (2.75 nA high, 1.06 nA
+* low), 3 % of its limit, so code 0 is read at both ends. Each point with its
+* reset takes 2.5 s to 3.5 s, and a sample drops from 52 points to 24.
+if drawn gt 0
+  echo "dnl: mismatch sample, code 0 at pin ends 0 1, carries at pin ends 1, ladder carries 64 960"
+else
+  echo "dnl: corner run, code 0 at pin ends 0 1, carries at pin ends 0 1, ladder carries 32 64 928 960"
+end
 .endc
 .include $ROOT/build/bench/core_nodesets_low.spice
 * seed the high end's start point with the low end's
@@ -45,15 +66,28 @@ let latch_errors = 0
 let rc_vds_min = 10
 let top_x_max = 0
 
-* end points first, then the ladder top carries at thermometer 0, each
-* MSB carry, and the ladder top carries at thermometer 7
-compose codes values 0 1023 31 32 63 64 127 128 255 256 383 384 511 512 639 640 767 768 895 896 927 928 959 960
 foreach side 0 1
+  * end points first, then the ladder carries at thermometer 0, each MSB
+  * carry, and the ladder carries at thermometer 7
+  if $drawn_text gt 0
+    if $side = 0
+      compose codes values 0
+    else
+      compose codes values 0 1023 63 64 127 128 255 256 383 384 511 512 639 640 767 768 895 896 959 960
+    end
+  else
+    compose codes values 0 1023 31 32 63 64 127 128 255 256 383 384 511 512 639 640 767 768 895 896 927 928 959 960
+  end
   let pin = 0.8 + $side * (supply - 1.6)
   echo "# code residual_from_code_x_100nA" > sweep_{$side}.txt
   let k = 0
   while k < length(codes)
-    let code = codes[k]
+    * a vector of one code reads as a scalar, which can't be indexed
+    if length(codes) gt 1
+      let code = codes[k]
+    else
+      let code = codes
+    end
 
     * set the switch lines, and the latch nodesets with them (reset applies them)
     let therm = floor(code / 128)
@@ -86,7 +120,15 @@ foreach side 0 1
       let vout_now = v(IOUT)
       let offset_now = abs(v(xdut.xloop.node) - v(xdut.xloop.dumpbus))
       let vds_now = v(IOUT) - v(xdut.xloop.node)
-      let top_x_now = v(xdut.xloop.feed) - v(xdut.xloop.xarray.x1)
+
+      * the ladder feed's drains against every thermometer branch's unit drains
+      let top_x_now = 0
+      foreach branch 1 2 3 4 5 6 7
+        let gap = abs(v(xdut.xloop.feed) - v(xdut.xloop.xarray.x$branch))
+        if gap gt top_x_now
+          let top_x_now = gap
+        end
+      end
 
       * every latch must hold its own switch line
       let wrong_now = 0
@@ -137,8 +179,8 @@ foreach side 0 1
       if $vds_text < rc_vds_min
         let rc_vds_min = $vds_text
       end
-      if abs($top_x_text) > top_x_max
-        let top_x_max = abs($top_x_text)
+      if $top_x_text gt top_x_max
+        let top_x_max = $top_x_text
       end
     end
     echo "pin end $side, code $&code: i = $&current A, v(iout) = $&vout V, latch errors $wrong_text"
@@ -146,11 +188,16 @@ foreach side 0 1
     let k = k + 1
   end
 end
+echo "dnl: done"
 
 * report the operating margins of the ladder path at the pin's low end
-let top_x_mv = top_x_max * 1000
-echo "rc_vds_min_v = $&rc_vds_min"
-echo "top_minus_x_mv = $&top_x_mv"
+if $drawn_text gt 0
+  echo "dnl: a sample reads only code 0 at the low end, so the ladder path's margins are left to the corner runs"
+else
+  let top_x_mv = top_x_max * 1000
+  echo "rc_vds_min_v = $&rc_vds_min"
+  echo "top_minus_x_mv = $&top_x_mv"
+end
 echo "latch_errors = $&latch_errors"
 if latch_errors > 0
   echo "dnl: a latch did not hold its switch line"
