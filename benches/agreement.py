@@ -18,17 +18,29 @@ def main():
     setup = copies.prepare()
 
     # each copy in a run of its own, seeded from the sample and the copy
-    predictions, measurements = [], []
+    predictions, measurements, offsets = [], [], []
     for copy in range(1, COPIES + 1):
         seed = 100 * setup.sample + copy
         drawn = copies.run_copy(setup, CODES, copy, seed)
         measured = model.msb_carry_dnl(copies.measured_currents(drawn, CODES))
-        predicted = model.msb_carry_dnl(copies.fed_currents(setup, drawn, CODES))
+        predicted = model.msb_carry_dnl(copies.fed_currents(setup, drawn))
         predictions.append(predicted)
         measurements.append(measured)
+        offsets.append((copies.predicted_offset(setup, drawn), copies.simulated_offset(drawn, CODES)))
         print(f"agreement: copy {copy} seed {seed}: transistors "
               + " ".join(f"{value:+.3f}" for value in measured) + " LSB, model "
               + " ".join(f"{value:+.3f}" for value in predicted) + " LSB", flush=True)
+        solved = [drawn[f"offset_{code}"] for code in CODES]
+        print(f"agreement: copy {copy} op-amp offset {1e6 * offsets[-1][0]:+.2f} uV from its drawn values, "
+              f"NODE - DUMPBUS {1e6 * offsets[-1][1]:+.2f} uV simulated "
+              f"({1e6 * (max(solved) - min(solved)):.2f} uV from code to code)", flush=True)
+
+    # the offset model against what the copies solved, which feeds nothing
+    offsets = np.array(offsets)
+    error = offsets[:, 0] - offsets[:, 1]
+    print(f"agreement: predicted less simulated offset, mean {1e6 * error.mean():+.2f} uV, "
+          f"rms {1e6 * np.sqrt(np.mean(error ** 2)):.2f} uV, worst {1e6 * np.abs(error).max():.2f} uV, "
+          f"against a simulated spread of {1e6 * offsets[:, 1].std(ddof=1):.1f} uV")
 
     differences = np.array(predictions) - np.array(measurements)
     print(f"agreement: mean difference {differences.mean():+.4f} LSB, "

@@ -18,8 +18,8 @@ def main():
     placement = model.read_placement(characterise.ROOT / "layout" / "placement.csv")
 
     # operating point and switches of this corner
-    parameters, _ = characterise.characterise(settings["SIGNOFF_DIR"], settings["SIGNOFF_HEADER"],
-                                              settings["SIGNOFF_NETLIST"], with_noise=False, with_offsets=False)
+    parameters, _, _ = characterise.characterise(settings["SIGNOFF_DIR"], settings["SIGNOFF_HEADER"],
+                                                 settings["SIGNOFF_NETLIST"], with_noise=False, offsets=None)
     print(f"gradient: degeneration gm R = {parameters.degeneration:.4g}", flush=True)
     extent = placement.extent()
     print(f"gradient: {100 * SLOPE:g} % across {extent[0]:.1f} um along x and {extent[1]:.1f} um along y")

@@ -20,8 +20,22 @@ WIDE_BAND = (1.0, 1e6)
 CORE_PORTS = "VDD VDDD 0 IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6"
 
 
+OPAMP_PARAMETERS = ("delvto", "factuo", "l", "w")
+# central-difference steps of the sensitivity run, absolute for delvto and relative otherwise
+OPAMP_STEPS = {"delvto": 1e-3, "factuo": 1e-2, "l": 1e-2, "w": 1e-2}
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
 class SimulationError(RuntimeError):
     """An ngspice run that failed or printed less than expected."""
+
+
+def spice_number(text):
+    """A SPICE value such as 480u or 1e-6, refusing anything else."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise SimulationError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
 
 
 def environment():
@@ -31,6 +45,17 @@ def environment():
     if missing:
         raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
     return {name: os.environ[name] for name in names} | {"SIGNOFF_SEED": os.environ.get("SIGNOFF_SEED", "")}
+
+
+def seed(settings):
+    """The sample's seed, which a bench that draws mismatch can't run without."""
+    text = settings.get("SIGNOFF_SEED", "").strip()
+    if not text:
+        raise SimulationError("SIGNOFF_SEED is unset, so the run has no sample to draw")
+    try:
+        return int(text)
+    except ValueError as error:
+        raise SimulationError(f"SIGNOFF_SEED {text!r} is not a whole number") from error
 
 
 def write_spiceinit(folder):
@@ -55,8 +80,26 @@ def run_ngspice(folder, name, deck):
         if re.search(r"\berror\b", line, re.IGNORECASE):
             raise SimulationError(f"{name}: {line.strip()}")
     values = {}
+    drawn, pending = None, set()
     for line in result.stdout.splitlines():
         words = line.split()
+
+        # a show block after "drawn TAG" gives one device's drawn values
+        if words and words[0] == "drawn":
+            if pending:
+                raise SimulationError(f"{name}: {drawn} printed no {', '.join(sorted(pending))}")
+            if len(words) != 2:
+                raise SimulationError(f"{name}: unparsed line {line!r}")
+            drawn, pending = words[1], set(OPAMP_PARAMETERS)
+            continue
+        if pending and len(words) == 2 and words[0] in pending:
+            try:
+                values[f"{drawn}.{words[0]}"] = float(words[1])
+            except ValueError as error:
+                raise SimulationError(f"{name}: unparsed line {line!r}") from error
+            pending.discard(words[0])
+            continue
+
         if len(words) == 3 and words[0].startswith("@") and words[1] == "=":
             try:
                 values[words[0]] = float(words[2])
@@ -68,6 +111,8 @@ def run_ngspice(folder, name, deck):
                 values[name_word] = float(number)
             except ValueError as error:
                 raise SimulationError(f"{name}: unparsed line {line!r}") from error
+    if pending:
+        raise SimulationError(f"{name}: {drawn} printed no {', '.join(sorted(pending))}")
     if "done" not in values:
         raise SimulationError(f"{name}: the run stopped before its end, see {name}.log")
     return values
@@ -120,6 +165,51 @@ def array_devices(netlist):
     return units, resistors
 
 
+def nominal_array_lines(netlist):
+    """msb_array as msb_array_nominal, every MOS and resistor with its mismatch off."""
+    lines = [".subckt msb_array_nominal VSS VBN VBC T1 T2 T3 T4 T5 T6 T7 LF"]
+    for words in subcircuit_lines(netlist, "msb_array"):
+        nodes = [word for word in words[1:] if "=" not in word]
+        if nodes and nodes[-1] in ("sg13_hv_nmos", "rppd"):
+            words = words + ["mm_ok=0"]
+        lines.append(" ".join(words))
+    return lines + [".ends msb_array_nominal"]
+
+
+def opamp_devices(netlist):
+    """The op-amp's MOS devices as (name, model, value of each parameter with nothing drawn)."""
+    devices = []
+    for words in subcircuit_lines(netlist, "opamp"):
+        nodes = [word for word in words[1:] if "=" not in word]
+        if not nodes or nodes[-1] not in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            continue
+        parameters = parameters_of(words)
+        centre = {"delvto": 0.0, "factuo": 1.0,
+                  "l": spice_number(parameters["l"]), "w": spice_number(parameters["w"])}
+        devices.append((words[0], nodes[-1], centre))
+    if not devices:
+        raise SimulationError(f"no MOS devices in the opamp of {netlist}")
+    return devices
+
+
+def drawn_lines(path, devices, tag):
+    """Show each device's drawn values under the tag, because @ probes can't name XMT[3]."""
+    lines = []
+    for index, (name, kind, _) in enumerate(devices):
+        lines += [f"echo drawn {tag}.{index}",
+                  f"show n.{path}.{name.lower()}.n{kind} : {' '.join(OPAMP_PARAMETERS)}"]
+    return lines
+
+
+def drawn_values(values, devices, tag):
+    """The drawn values that drawn_lines printed, keyed by device and parameter."""
+    try:
+        return {(name, parameter): values[f"{tag}.{index}.{parameter}"]
+                for index, (name, _, _) in enumerate(devices) for parameter in OPAMP_PARAMETERS}
+    except KeyError as error:
+        raise SimulationError(f"the run printed no drawn value {error.args[0]}") from error
+
+
 def geometry(parameters, keys):
     return " ".join(f"{key}={parameters[key]}" for key in keys if key in parameters)
 
@@ -153,11 +243,12 @@ def cells_deck(header, netlist):
     ladder = ladder_geometry(netlist)
     lines = bias_lines("emeladder model: unit sink, resistors, op-amp and ladder switches", header, netlist) + [
         "",
-        "* one array, thermometer branches at 1.0 V and the feed at the reference unit drain",
+        "* one array with nothing drawn, thermometer branches at 1.0 V and the feed at the reference unit drain",
+        *nominal_array_lines(netlist),
         "Exr xr_copy 0 XR 0 1",
         "Vfeed LF xr_copy 0",
         "Vbranches OB 0 1.0",
-        "Xarray 0 VBN VBC OB OB OB OB OB OB OB LF msb_array",
+        "Xarray 0 VBN VBC OB OB OB OB OB OB OB LF msb_array_nominal",
         "",
         "* unit sinks at the array's unit drain and source voltages",
         "Vunit_drain UD 0 0.43",
@@ -180,8 +271,9 @@ def cells_deck(header, netlist):
         "Enode NODE 0 CM 0 1",
         "Edump DUMPB 0 CM 0 1",
     ]
+    # each ladder sinks a copy of the array's feed current
     for state, legs in (("on", "legs_on"), ("off", "0")):
-        lines += [f"Ifeed_{state} TOP_{state} 0 12.8u",
+        lines += [f"Ffeed_{state} TOP_{state} 0 Vfeed -1",
                   f"Xladder_{state} VDD 0 TOP_{state} " + " ".join(f"L{bit}_{state}" for bit in range(model.LADDER_BITS))
                   + " DUMPB rr_ladder"]
         lines += [f"Xleg{bit}_{state} VDD VDDD 0 {legs} L{bit}_{state} NODE DUMPB steer_leg"
@@ -196,6 +288,10 @@ def cells_deck(header, netlist):
         "alter vbranch_source dc = v(xarray.s1)",
         "op",
         "echo value unit_drain_v $&v(xarray.x1)",
+        "let a = -i(vbranches) / 7",
+        "echo value branch_current_a $&a",
+        "let a = -i(vfeed)",
+        "echo value feed_current_a $&a",
         "echo value unit_source_v $&v(xarray.s1)",
         "let ratio = @n.xnominal.nsg13_hv_nmos[gm] / @n.xnominal.nsg13_hv_nmos[ids]",
         "echo value gm_over_id $&ratio",
@@ -225,25 +321,88 @@ def cells_deck(header, netlist):
 OPAMP_NETS = ["tail", "d1", "out1", "cz"]
 
 
-def opamp_deck(header, netlist, pilot):
-    """Op-amps as followers at the dump bus level, each started from the pilot's nets.
+def follower_lines(name, pilot):
+    """One op-amp as a follower at the dump bus level, started from the pilot's nets.
 
-    Forty followers started from zero need gmin stepping, which costs some 20 s an
-    operating point, so every copy gets the pilot's voltages as nodesets.
+    A follower started from zero needs gmin stepping, which costs some 20 s an
+    operating point for forty of them, so each gets the pilot's voltages as nodesets.
     """
+    output = name.lower().removeprefix("x")
+    return [f"{name} VDD 0 VBP CM {output} {output} opamp",
+            f".nodeset v({output})={pilot['out']:.6g} "
+            + " ".join(f"v({name.lower()}.{net})={pilot[net]:.6g}" for net in OPAMP_NETS)]
+
+
+def opamp_deck(header, netlist, pilot):
+    """Forty followers, each with its own draw, and every device's drawn values."""
     lines = bias_lines("emeladder model: op-amp offsets", header, netlist) + [
         "Ecm_low CML 0 XR 0 1",
         "Vcm CM CML 0.1",
     ]
+    devices = opamp_devices(netlist)
     for index in range(OPAMP_COPIES):
-        lines.append(f"Xo{index} VDD 0 VBP CM O{index} O{index} opamp")
-        lines.append(f".nodeset v(o{index})={pilot['out']:.6g} "
-                     + " ".join(f"v(xo{index}.{net})={pilot[net]:.6g}" for net in OPAMP_NETS))
+        lines += follower_lines(f"Xo{index}", pilot)
     lines += [".option method=gear reltol=1e-4", ".control", "op"]
     for index in range(OPAMP_COPIES):
         lines += [f"let o = v(o{index}) - v(cm)", f"echo value opamp_offset_{index} $&o"]
+        lines += drawn_lines(f"xo{index}", devices, f"follower{index}")
     lines += ["echo value done 1", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def sensitivity_deck(header, netlist, pilot):
+    """One follower with nothing drawn, then each drawn value of each device stepped both ways."""
+    devices = opamp_devices(netlist)
+    lines = bias_lines("emeladder model: op-amp offset sensitivities", header, netlist) + [
+        "Ecm_low CML 0 XR 0 1",
+        "Vcm CM CML 0.1",
+        *follower_lines("Xs", pilot),
+        "",
+        "* reltol=1e-4 scatters the offset by some 10 uV from one solution to the next, as much as",
+        "* the smaller steps move it",
+        ".option method=gear reltol=1e-6",
+        ".control",
+        "op",
+    ]
+
+    def alter(name, kind, parameter, value):
+        return f"alter n.xs.{name.lower()}.n{kind} {parameter} = {value:.9g}"
+
+    # every device back to its undrawn values
+    lines += [alter(name, kind, parameter, centre[parameter])
+              for name, kind, centre in devices for parameter in OPAMP_PARAMETERS]
+    lines += ["op", "let o = v(s) - v(cm)", "echo value offset_nominal $&o"]
+
+    # each drawn value stepped up and down alone
+    for index, (name, kind, centre) in enumerate(devices):
+        for parameter in OPAMP_PARAMETERS:
+            step = opamp_step(parameter, centre)
+            for direction, sign in (("up", 1), ("down", -1)):
+                lines += [alter(name, kind, parameter, centre[parameter] + sign * step), "op",
+                          "let o = v(s) - v(cm)", f"echo value offset_{index}_{parameter}_{direction} $&o"]
+            lines.append(alter(name, kind, parameter, centre[parameter]))
+    lines += ["echo value done 1", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def opamp_step(parameter, centre):
+    step = OPAMP_STEPS[parameter]
+    return step if parameter == "delvto" else step * centre[parameter]
+
+
+def offset_model_from(values, devices):
+    """The op-amp's offset with nothing drawn and its slope in each drawn value."""
+    centre, slope = {}, {}
+    try:
+        for index, (name, _, device_centre) in enumerate(devices):
+            for parameter in OPAMP_PARAMETERS:
+                step = opamp_step(parameter, device_centre)
+                rise = values[f"offset_{index}_{parameter}_up"] - values[f"offset_{index}_{parameter}_down"]
+                centre[name, parameter] = device_centre[parameter]
+                slope[name, parameter] = rise / (2 * step)
+        return model.OffsetModel(nominal=values["offset_nominal"], centre=centre, slope=slope)
+    except KeyError as error:
+        raise SimulationError(f"sensitivities: missing value {error.args[0]}") from error
 
 
 def ladder_switch_lines(state):
@@ -288,17 +447,24 @@ def unit_fit(values):
     return float(np.std(error, ddof=1)), float(coefficients[1]), float(coefficients[2])
 
 
-def parameters_from(values, noise_current=0.0):
-    """The model's parameters from one cells run and one noise run."""
+def parameters_from(values, noise_current=0.0, offsets=None):
+    """The model's parameters from one cells run, the op-amp runs and one noise run.
+
+    The offset's mean is that of the op-amp with nothing drawn, and its spread that
+    of the forty followers. Either is zero where its run was left out.
+    """
     unit_sigma, _, _ = unit_fit(values)
     ladder = series(values, "ladder_resistor", LADDER_RESISTOR_COPIES)
-    offsets = series(values, "opamp_offset", OPAMP_COPIES)
+    spread = 0.0
+    if "opamp_offset_0" in values:
+        spread = float(np.std(series(values, "opamp_offset", OPAMP_COPIES), ddof=1))
     legs_on = series(values, "leg_switch_on", model.LADDER_BITS)
     legs_off = series(values, "leg_switch_off", model.LADDER_BITS)
     arms = series(values, "arm_switch", model.LADDER_BITS - 1)
     source = values["unit_source_v"]
     return model.Parameters(
-        branch_current=12.8e-6,
+        branch_current=values["branch_current_a"],
+        feed_current=values["feed_current_a"],
         degeneration=values["gm_over_id"] * source,
         unit_sigma=unit_sigma,
         branch_resistor_sigma=relative_sigma(series(values, "branch_resistor", BRANCH_RESISTOR_COPIES)),
@@ -308,8 +474,8 @@ def parameters_from(values, noise_current=0.0):
         dump_switch=float(legs_off.mean()),
         arm_switch=float(arms.mean()),
         termination_switch=values["termination_switch"],
-        offset_mean=float(offsets.mean()),
-        offset_sigma=float(np.std(offsets, ddof=1)),
+        offset_mean=offsets.nominal if offsets else 0.0,
+        offset_sigma=spread,
         noise_current=noise_current,
     )
 
@@ -402,18 +568,46 @@ def noise_deck(header, netlist):
     return "\n".join(lines)
 
 
-def characterise(folder, header, netlist, with_noise=True, with_offsets=True):
-    """Run the cells, op-amp and noise decks in a folder and return the model's parameters.
+def check_offset_model(values, devices, offsets):
+    """Print the offset model's error on the forty followers that it was not fitted to."""
+    simulated = series(values, "opamp_offset", OPAMP_COPIES)
+    predicted = np.array([offsets.offset(drawn_values(values, devices, f"follower{index}"))
+                          for index in range(OPAMP_COPIES)])
+    error = predicted - simulated
+    print(f"characterise: offset model on {OPAMP_COPIES} followers, error rms "
+          f"{1e6 * np.sqrt(np.mean(error ** 2)):.2f} uV, worst {1e6 * np.abs(error).max():.2f} uV, "
+          f"against a follower sigma of {1e6 * np.std(simulated, ddof=1):.1f} uV", flush=True)
+    return error
 
-    Without the op-amp run, the offset's mean and spread are left at zero.
+
+def characterise(folder, header, netlist, with_noise=True, offsets="spread"):
+    """Run the cells, op-amp and noise decks in a folder.
+
+    offsets is "spread" for the sensitivity run and the forty followers, "model"
+    for the sensitivity run alone, or None for neither. Returns the model's
+    parameters, every printed value and the offset model (None without it).
     """
+    if offsets not in ("spread", "model", None):
+        raise ValueError(f"unknown offsets {offsets!r}")
     write_spiceinit(folder)
     values = run_ngspice(folder, "cells", cells_deck(header, netlist))
-    if with_offsets:
+    print(f"characterise: branch {values['branch_current_a'] * 1e6:.5f} uA, "
+          f"feed {values['feed_current_a'] * 1e6:.5f} uA with nothing drawn", flush=True)
+
+    # op-amp offset from its drawn values, and the spread of forty followers
+    offset_model = None
+    if offsets:
         pilot = {net: values[f"pilot_{net}"] for net in OPAMP_NETS + ["out"]}
+        devices = opamp_devices(netlist)
+        values |= run_ngspice(folder, "sensitivity", sensitivity_deck(header, netlist, pilot))
+        offset_model = offset_model_from(values, devices)
+        print(f"characterise: op-amp offset {offset_model.nominal * 1e6:.2f} uV with nothing drawn, "
+              + ", ".join(f"{name} {parameter} {slope:.4g}" for (name, parameter), slope in offset_model.slope.items()
+                          if parameter == "delvto"), flush=True)
+    if offsets == "spread":
         values |= run_ngspice(folder, "opamps", opamp_deck(header, netlist, pilot))
-    else:
-        values |= {f"opamp_offset_{index}": 0.0 for index in range(OPAMP_COPIES)}
+        check_offset_model(values, devices, offset_model)
+
     noise = 0.0
     if with_noise:
         result = run_ngspice(folder, "noise", noise_deck(header, netlist))
@@ -423,4 +617,4 @@ def characterise(folder, header, netlist, with_noise=True, with_offsets=True):
         noise = result["noise_current_a"]
         if not np.isfinite(noise) or noise < 0:
             raise SimulationError(f"noise: output current noise {noise} is not a positive number")
-    return parameters_from(values, noise), values
+    return parameters_from(values, noise, offset_model), values, offset_model

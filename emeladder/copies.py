@@ -40,8 +40,8 @@ def point_lines(code):
             f"echo value offset_{code} $&offset"] + characterise.latch_check_lines(f"wrong_{code}")
 
 
-def copy_deck(header, netlist, units, resistors, codes):
-    """One copy of the core at some codes, then every drawn value of its array and ladder.
+def copy_deck(header, netlist, units, resistors, opamp, codes):
+    """One copy of the core at some codes, then every drawn value of its array, ladder and op-amp.
 
     The copy's start point begins from the typical start point in the nodesets, and
     every later point from the copy's own start point.
@@ -69,13 +69,14 @@ def copy_deck(header, netlist, units, resistors, codes):
     probes += [resistor_probe(name) for name, _, _ in resistors]
     probes += [ladder_probe(name) for name in model.LADDER_RESISTORS]
     lines += ["print " + " ".join(probes[first:first + 40]) for first in range(0, len(probes), 40)]
+    lines += characterise.drawn_lines("xdut.xloop.xamp", opamp, "amp")
     lines += ["echo value done 1", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 @dataclasses.dataclass
 class Setup:
-    """A command bench's run folder, netlists, array devices and model sensitivities."""
+    """A command bench's run folder, netlists, devices and model sensitivities."""
 
     folder: pathlib.Path
     header: str
@@ -83,28 +84,31 @@ class Setup:
     sample: int
     units: list
     resistors: list
+    opamp: list
     parameters: model.Parameters
     slope: float
     mobility: float
+    offsets: model.OffsetModel
 
 
 def prepare():
-    """Read what signoff gives the bench and run the cells for the model's sensitivities."""
+    """Read what signoff gives the bench and run the cells and the op-amp for the model's sensitivities."""
     settings = characterise.environment()
+    sample = characterise.seed(settings)
     folder = pathlib.Path(settings["SIGNOFF_DIR"])
     header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
     units, resistors = characterise.array_devices(netlist)
-    parameters, values = characterise.characterise(folder, header, netlist, with_noise=False, with_offsets=False)
+    opamp = characterise.opamp_devices(netlist)
+    parameters, values, offsets = characterise.characterise(folder, header, netlist, with_noise=False, offsets="model")
     _, slope, mobility = characterise.unit_fit(values)
     print(f"copies: unit drive error = {slope:.4g} /V x delvto + {mobility:.4g} x (factuo - 1)", flush=True)
-    return Setup(folder, header, netlist, int(settings["SIGNOFF_SEED"] or 0), units, resistors, parameters,
-                 slope, mobility)
+    return Setup(folder, header, netlist, sample, units, resistors, opamp, parameters, slope, mobility, offsets)
 
 
 def run_copy(setup, codes, copy, seed):
     """Simulate one copy with its own seed and check that every point holds its code."""
     copy_path = copy_header(setup.header, setup.folder, copy, seed)
-    deck = copy_deck(copy_path, setup.netlist, setup.units, setup.resistors, codes)
+    deck = copy_deck(copy_path, setup.netlist, setup.units, setup.resistors, setup.opamp, codes)
     values = characterise.run_ngspice(setup.folder, f"copy{copy}", deck)
     wrong = sum(values[f"wrong_{code}"] for code in codes)
     regulation = max(abs(values[f"offset_{code}"]) for code in codes)
@@ -113,8 +117,21 @@ def run_copy(setup, codes, copy, seed):
     return values
 
 
-def fed_currents(setup, values, codes):
-    """The model's 1024 currents for the values that one copy drew."""
+def predicted_offset(setup, values):
+    """The copy's op-amp offset from its op-amp's drawn values, never from its NODE."""
+    return setup.offsets.offset(characterise.drawn_values(values, setup.opamp, "amp"))
+
+
+def simulated_offset(values, codes):
+    """NODE less DUMPBUS that the copy solved, averaged over its codes."""
+    return float(np.mean([values[f"offset_{code}"] for code in codes]))
+
+
+def fed_currents(setup, values, offset=None):
+    """The model's 1024 currents for the values that one copy drew.
+
+    The offset is the copy's predicted offset unless one is given.
+    """
     units, resistors = setup.units, setup.resistors
     placement = model.Placement(
         unit_branch=np.array([branch for _, branch, _ in units]),
@@ -137,7 +154,7 @@ def fed_currents(setup, values, codes):
         unit_error=setup.slope * delvto + setup.mobility * (factuo - 1),
         resistor_error=branch_resistors / branch_resistors.mean() - 1,
         ladder_error=ladder / ladder.mean() - 1,
-        offset=float(np.mean([values[f"offset_{code}"] for code in codes])),
+        offset=predicted_offset(setup, values) if offset is None else offset,
     )
     return model.currents(placement, fed, draw)
 

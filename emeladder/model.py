@@ -106,7 +106,8 @@ def read_placement(path):
 class Parameters:
     """Operating point and mismatch of one corner, from ngspice runs of the cells."""
 
-    branch_current: float = 12.8e-6
+    branch_current: float = 12.8e-6    # a thermometer branch with nothing drawn, A
+    feed_current: float = 12.8e-6      # the ladder feed with nothing drawn, A
     degeneration: float = 2.6          # gm R of a branch, so 1 + gm R divides unit errors
     unit_sigma: float = 0.0            # unit drive, relative, at fixed gate and source
     branch_resistor_sigma: float = 0.0  # one rppd of a branch pair, relative
@@ -116,7 +117,7 @@ class Parameters:
     dump_switch: float = 0.0           # on-resistance of a leg's switch to DUMPBUS
     arm_switch: float = 0.0            # the always-on dummy in each series arm
     termination_switch: float = 0.0    # the dummy in the termination
-    offset_mean: float = 0.0           # op-amp, NODE less DUMPBUS, V
+    offset_mean: float = 0.0           # op-amp with nothing drawn, NODE less DUMPBUS, V
     offset_sigma: float = 0.0
     noise_current: float = 0.0         # output current noise, A rms, an estimate from .noise
 
@@ -147,6 +148,8 @@ def branch_currents(placement, parameters, draw):
     """Each branch's current from its units through its degeneration: I (1 + (u - gR r) / (1 + gR))."""
     currents = np.empty(BRANCHES)
     loop = parameters.degeneration
+    nominal = np.full(BRANCHES, parameters.branch_current)
+    nominal[FEED - 1] = parameters.feed_current
     for branch in range(1, BRANCHES + 1):
         unit = draw.unit_error[placement.unit_branch == branch].mean()
 
@@ -154,7 +157,7 @@ def branch_currents(placement, parameters, draw):
         first, second = 1 + draw.resistor_error[placement.resistor_branch == branch]
         pair = first * second / (first + second) * 2 - 1
 
-        currents[branch - 1] = parameters.branch_current * (1 + (unit - loop * pair) / (1 + loop))
+        currents[branch - 1] = nominal[branch - 1] * (1 + (unit - loop * pair) / (1 + loop))
     return currents
 
 
@@ -213,6 +216,24 @@ def random_draw(placement, parameters, generator):
         offset=generator.normal(parameters.offset_mean, parameters.offset_sigma),
         noise=generator.normal(0, parameters.noise_current, CODES),
     )
+
+
+@dataclasses.dataclass
+class OffsetModel:
+    """Op-amp offset, NODE less DUMPBUS, linear in the drawn values of the op-amp's devices.
+
+    Each key is a (device, parameter) pair, such as ("XM1", "delvto").
+    """
+
+    nominal: float                     # offset with nothing drawn, V
+    centre: dict                       # value of each key with nothing drawn
+    slope: dict                        # V for each unit of the key's value
+
+    def offset(self, drawn):
+        missing = sorted(set(self.slope) - set(drawn))
+        if missing:
+            raise KeyError(f"no drawn value of {missing[0][0]} {missing[0][1]}")
+        return self.nominal + sum(slope * (drawn[key] - self.centre[key]) for key, slope in self.slope.items())
 
 
 MSB_CARRIES = [LADDER_CODES * segment for segment in range(1, BRANCHES)]

@@ -19,7 +19,9 @@ def main():
     # one copy at every code, seeded from the sample
     drawn = copies.run_copy(setup, CODES, 1, setup.sample)
     measured = copies.measured_currents(drawn, CODES)
-    predicted = copies.fed_currents(setup, drawn, CODES)
+    predicted = copies.fed_currents(setup, drawn)
+    print(f"sweep: op-amp offset {1e6 * copies.predicted_offset(setup, drawn):+.2f} uV predicted, "
+          f"{1e6 * copies.simulated_offset(drawn, CODES):+.2f} uV simulated")
 
     # linearity of both, and the table for the datasheet plot
     measured_dnl, measured_inl = linearity.dnl_inl(measured)

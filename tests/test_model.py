@@ -1,15 +1,19 @@
 """Placement model cases with known answers"""
 
 import math
+import os
 import pathlib
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
-from emeladder import linearity, model
+from emeladder import characterise, copies, linearity, model
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TABLE = ROOT / "layout" / "placement.csv"
+CASES = ROOT / "tests" / "cases"
 
 
 @pytest.fixture(scope="module")
@@ -95,22 +99,159 @@ def test_offset_at_22_5_degrees_gives_the_analytic_worst():
 
 # paired agreement
 
-def test_model_fed_its_own_draws_reproduces_them(placement):
+SPREADS = model.Parameters(unit_sigma=0.014, branch_resistor_sigma=0.0008, ladder_resistor_sigma=0.0011,
+                           offset_sigma=0.15e-3)
+# unit drive error of the synthetic copies, per volt of delvto and per unit of factuo
+UNIT_SLOPE, UNIT_MOBILITY = -8.0, 1.0
+OPAMP = [("XM1", "sg13_hv_pmos", {"delvto": 0.0, "factuo": 1.0, "l": 5e-6, "w": 480e-6}),
+         ("XM2", "sg13_hv_pmos", {"delvto": 0.0, "factuo": 1.0, "l": 5e-6, "w": 480e-6})]
+OFFSETS = model.OffsetModel(
+    nominal=20e-6,
+    centre={(name, parameter): centre[parameter] for name, _, centre in OPAMP for parameter in centre},
+    slope={("XM1", "delvto"): -1.0, ("XM2", "delvto"): 1.0, ("XM1", "factuo"): 0.05, ("XM2", "factuo"): -0.05,
+           ("XM1", "l"): -1.1e4, ("XM2", "l"): 1.1e4, ("XM1", "w"): 110.0, ("XM2", "w"): -110.0})
+
+
+def synthetic_setup(placement):
+    units = [(f"X{index}", branch, {}) for index, branch in enumerate(placement.unit_branch)]
+    resistors = [(name, branch, {}) for name, branch in zip(placement.resistor_names, placement.resistor_branch)]
+    return copies.Setup(folder=pathlib.Path("."), header="", netlist="", sample=1, units=units, resistors=resistors,
+                        opamp=OPAMP, parameters=model.Parameters(**vars(SPREADS)), slope=UNIT_SLOPE,
+                        mobility=UNIT_MOBILITY, offsets=OFFSETS)
+
+
+def zero_mean(values):
+    return values - values.mean()
+
+
+def synthetic_copy(setup, generator):
+    """What one copy of the core prints of its drawn values, and the draw that it stands for."""
+    count = len(setup.units)
+    delvto = generator.normal(0, 2e-3, count)
+    factuo = 1 + generator.normal(0, 2e-3, count)
+    resistor_error = zero_mean(generator.normal(0, SPREADS.branch_resistor_sigma, len(setup.resistors)))
+    ladder_error = zero_mean(generator.normal(0, SPREADS.ladder_resistor_sigma, len(model.LADDER_RESISTORS)))
+    values = {}
+    for index, (name, _, _) in enumerate(setup.units):
+        values[copies.unit_probe(name, "delvto")] = delvto[index]
+        values[copies.unit_probe(name, "factuo")] = factuo[index]
+    for index, (name, _, _) in enumerate(setup.resistors):
+        values[copies.resistor_probe(name)] = 30e3 * (1 + resistor_error[index])
+    for index, name in enumerate(model.LADDER_RESISTORS):
+        values[copies.ladder_probe(name)] = SPREADS.ladder_resistance * (1 + ladder_error[index])
+
+    # op-amp values as the copy's show lines print them
+    drawn = {}
+    for index, (name, _, centre) in enumerate(setup.opamp):
+        drawn[name, "delvto"] = generator.normal(0, 0.1e-3)
+        drawn[name, "factuo"] = 1 + generator.normal(0, 1e-4)
+        drawn[name, "l"] = centre["l"] + generator.normal(0, 3e-9)
+        drawn[name, "w"] = centre["w"] + generator.normal(0, 3e-9)
+        for parameter in characterise.OPAMP_PARAMETERS:
+            values[f"amp.{index}.{parameter}"] = drawn[name, parameter]
+
+    draw = model.Draw(unit_error=UNIT_SLOPE * delvto + UNIT_MOBILITY * (factuo - 1), resistor_error=resistor_error,
+                      ladder_error=ladder_error, offset=OFFSETS.offset(drawn))
+    return values, draw
+
+
+@pytest.fixture(scope="module")
+def copy_set(placement):
+    """Twenty synthetic copies, each with its carry DNL as the model gives it for its own draw."""
+    print("model: twenty synthetic copies with known draws")
+    setup = synthetic_setup(placement)
     generator = np.random.default_rng(7)
-    parameters = model.Parameters(unit_sigma=0.014, branch_resistor_sigma=0.0008, ladder_resistor_sigma=0.0011,
-                                  offset_sigma=0.15e-3)
-    measured, predicted = [], []
+    printed, measured, offsets = [], [], []
     for _ in range(20):
-        draw = model.random_draw(placement, parameters, generator)
-        draw.noise = None
-        measured.append(model.msb_carry_dnl(model.currents(placement, parameters, draw)))
-        predicted.append(model.msb_carry_dnl(model.currents(placement, parameters, draw)))
-    assert model.paired_error(predicted, measured) == pytest.approx(0.0, abs=1e-12)
+        values, draw = synthetic_copy(setup, generator)
+        printed.append(values)
+        measured.append(model.msb_carry_dnl(model.currents(placement, setup.parameters, draw)))
+        offsets.append(draw.offset)
+    return setup, printed, np.array(measured), np.array(offsets)
+
+
+def fed_carries(setup, printed, offsets=None):
+    if offsets is None:
+        offsets = [None] * len(printed)
+    return np.array([model.msb_carry_dnl(copies.fed_currents(setup, values, offset))
+                     for values, offset in zip(printed, offsets)])
+
+
+def test_model_fed_a_copys_values_reproduces_its_draw(copy_set):
+    setup, printed, measured, offsets = copy_set
+    predicted = fed_carries(setup, printed)
+    assert np.abs(measured).max() > 0.05
+    assert model.paired_error(predicted, measured) < 1e-9
 
     # a bias planted on one carry of one copy is reported whole
-    measured[5] = measured[5].copy()
+    measured = measured.copy()
     measured[5][3] += 0.2
     assert model.paired_error(predicted, measured) == pytest.approx(0.2, abs=1e-9)
+
+
+def test_offset_comes_from_the_copys_opamp_values(copy_set):
+    setup, printed, _, offsets = copy_set
+    predicted = [copies.predicted_offset(setup, values) for values in printed]
+    assert predicted == pytest.approx(list(offsets), abs=1e-12)
+    assert np.std(offsets) > 50e-6
+
+    # NODE less DUMPBUS printed by the copy feeds nothing
+    values = dict(printed[0]) | {f"offset_{code}": 5e-3 for code in (0, 1023)}
+    assert copies.predicted_offset(setup, values) == pytest.approx(offsets[0], abs=1e-12)
+
+
+def test_wrong_offset_source_moves_the_agreement(copy_set):
+    """Every MSB carry moves by 0.42 LSB for each mV of offset, so a wrong source shows in full."""
+    setup, printed, measured, offsets = copy_set
+    print(f"model: copy offsets {np.round(offsets * 1e6, 1)} uV")
+
+    # the model fed zero offset
+    zero = model.paired_error(fed_carries(setup, printed, [0.0] * len(printed)), measured)
+    assert zero == pytest.approx(0.42e3 * np.abs(offsets).max(), rel=0.03)
+
+    # the model fed the next copy's offset
+    shifted = np.roll(offsets, 1)
+    swapped = model.paired_error(fed_carries(setup, printed, shifted), measured)
+    assert swapped == pytest.approx(0.42e3 * np.abs(offsets - shifted).max(), rel=0.03)
+    assert min(zero, swapped) > 0.05
+
+
+def test_opamp_devices_are_read_with_their_drawn_sizes():
+    devices = characterise.opamp_devices(CASES / "opamp_netlist.spice")
+    assert [name for name, _, _ in devices] == ["XMT[1]", "XMT[0]", "XM1", "XM2", "XML1", "XML2", "XMN2"]
+    assert devices[2][1] == "sg13_hv_pmos" and devices[5][1] == "sg13_hv_nmos"
+    assert devices[2][2] == {"delvto": 0.0, "factuo": 1.0, "l": pytest.approx(5e-6), "w": pytest.approx(480e-6)}
+    assert devices[5][2]["w"] == pytest.approx(16e-6)
+
+
+def test_spice_numbers():
+    assert characterise.spice_number("480u") == pytest.approx(480e-6)
+    assert characterise.spice_number("1e-6") == pytest.approx(1e-6)
+    assert characterise.spice_number("2.5Meg") == pytest.approx(2.5e6)
+    with pytest.raises(characterise.SimulationError):
+        characterise.spice_number("5um")
+
+
+# seeds
+
+def test_missing_seed_fails():
+    for settings in ({}, {"SIGNOFF_SEED": ""}, {"SIGNOFF_SEED": "one"}):
+        with pytest.raises(characterise.SimulationError, match="SIGNOFF_SEED"):
+            characterise.seed(settings)
+    assert characterise.seed({"SIGNOFF_SEED": "2"}) == 2
+
+
+@pytest.mark.parametrize("bench", ["model", "agreement"])
+def test_bench_without_seed_stops(bench, tmp_path):
+    print(f"model: {bench} bench without SIGNOFF_SEED")
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment |= {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                    "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.3"}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / f"{bench}.py")], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "SIGNOFF_SEED is unset" in result.stderr
+    assert not list(tmp_path.glob("*.sp"))
 
 
 def test_pairs_must_match():
@@ -119,8 +260,7 @@ def test_pairs_must_match():
 
 
 def test_yield_rises_with_unit_mismatch(placement):
-    parameters = model.Parameters(unit_sigma=0.014, branch_resistor_sigma=0.0008, ladder_resistor_sigma=0.0011,
-                                  offset_sigma=0.15e-3)
+    parameters = model.Parameters(**vars(SPREADS))
     low, _ = model.inl_percentile(placement, parameters, draws=100, seed=3)
     parameters.unit_sigma = 0.06
     high, _ = model.inl_percentile(placement, parameters, draws=100, seed=3)
