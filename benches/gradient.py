@@ -20,7 +20,7 @@ def main():
     # operating point and switches of this corner
     parameters, _, _ = characterise.characterise(settings["SIGNOFF_DIR"], settings["SIGNOFF_HEADER"],
                                                  settings["SIGNOFF_NETLIST"], with_noise=False, offsets=None)
-    print(f"gradient: degeneration gm R = {parameters.degeneration:.4g}", flush=True)
+    print(f"gradient: degeneration (gm + gmb + gds) R = {parameters.degeneration:.4g}", flush=True)
     extent = placement.extent()
     print(f"gradient: {100 * SLOPE:g} % across {extent[0]:.1f} um along x and {extent[1]:.1f} um along y")
 

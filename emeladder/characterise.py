@@ -295,6 +295,11 @@ def cells_deck(header, netlist):
         "echo value unit_source_v $&v(xarray.s1)",
         "let ratio = @n.xnominal.nsg13_hv_nmos[gm] / @n.xnominal.nsg13_hv_nmos[ids]",
         "echo value gm_over_id $&ratio",
+
+        # a rising source lowers Vgs, Vbs and Vds together, so the degeneration's loop gain takes gm + gmb + gds
+        "let ratio = (@n.xnominal.nsg13_hv_nmos[gm] + @n.xnominal.nsg13_hv_nmos[gmb] + @n.xnominal.nsg13_hv_nmos[gds])"
+        " / @n.xnominal.nsg13_hv_nmos[ids]",
+        "echo value source_gm_over_id $&ratio",
         "let a = @n.xnominal.nsg13_hv_nmos[ids]",
         "echo value nominal_unit_a $&a",
     ]
@@ -465,7 +470,7 @@ def parameters_from(values, noise_current=0.0, offsets=None):
     return model.Parameters(
         branch_current=values["branch_current_a"],
         feed_current=values["feed_current_a"],
-        degeneration=values["gm_over_id"] * source,
+        degeneration=values["source_gm_over_id"] * source,
         unit_sigma=unit_sigma,
         branch_resistor_sigma=relative_sigma(series(values, "branch_resistor", BRANCH_RESISTOR_COPIES)),
         ladder_resistance=float(ladder.mean()),

@@ -108,7 +108,7 @@ class Parameters:
 
     branch_current: float = 12.8e-6    # a thermometer branch with nothing drawn, A
     feed_current: float = 12.8e-6      # the ladder feed with nothing drawn, A
-    degeneration: float = 2.6          # gm R of a branch, so 1 + gm R divides unit errors
+    degeneration: float = 2.6          # (gm + gmb + gds) R of a branch, so 1 + gR divides unit errors
     unit_sigma: float = 0.0            # unit drive, relative, at fixed gate and source
     branch_resistor_sigma: float = 0.0  # one rppd of a branch pair, relative
     ladder_resistance: float = 8e3
