@@ -231,7 +231,7 @@ def bias_lines(title, header, netlist):
         "Vvdd VDD 0 {vdd}",
         "Vvddd VDDD 0 {vddd}",
         "Xiref IREF 0 iref_source",
-        "Xbias VDD 0 IREF VBN VBC VBP XR bias_mirror",
+        "Xbias VDD 0 IREF VBN VBC VBP XR VCS bias_mirror",
     ]
 
 
