@@ -170,7 +170,7 @@ C {lab_pin.sym} 2200 -880 0 1 {name=p50 lab=VDD}
 N 2200 -850 2200 -840 {lab=G2}
 N 2200 -840 2200 -740 {lab=G2}
 N 2200 -740 2200 -670 {lab=G2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2180 -640 0 0 {name=MN2 l=16u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2180 -640 0 0 {name=MN2 l=8u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2200 -640 0 1 {name=p51 lab=VSS}
 C {lab_pin.sym} 2200 -610 0 1 {name=p52 lab=VSS}
 N 2200 -740 2360 -740 {lab=G2}
@@ -205,8 +205,8 @@ T {156 kOhm, zero near crossover} 1880 -740 0 0 0.2 0.2 {}
 T {0.67 pF, crossover twice as high as with 1.35 pF,} 1880 -875 0 0 0.2 0.2 {}
 T {still below the DUMP pole with 10 pF because of the bleed} 1880 -855 0 0 0.2 0.2 {}
 T {one VBP unit} 2220 -905 0 0 0.2 0.2 {}
-T {two load units at twice the current,} 2080 -580 0 0 0.2 0.2 {}
-T {so O1 balances the mirror} 2080 -560 0 0 0.2 0.2 {}
+T {two load shapes at a quarter of the area: O1 balances the mirror,} 2080 -580 0 0 0.2 0.2 {}
+T {and its gate leaves no second pole near the crossover} 2080 -560 0 0 0.2 0.2 {}
 T {follower, 16 uA to 28.8 uA, wide to stay near weak inversion} 2440 -760 0 0 0.2 0.2 {}
 T {DUMP bleed, 32 branch units, 12.8 uA} 3340 -665 0 0 0.2 0.2 {}
 T {A ladder step moves the follower's current by 12.7 uA. The bleed keeps} 3340 -625 0 0 0.2 0.2 {}
