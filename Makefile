@@ -97,6 +97,7 @@ crossings: all
 	$(RECORD) crossings_bias_kick bias_kick --corners $(CROSSINGS)
 	$(RECORD) crossings_array array --corners $(CROSSINGS)
 	$(RECORD) crossings_stability stability --corners $(CROSSINGS)
+	$(RECORD) crossings_compliance compliance --corners $(CROSSINGS)
 	$(RECORD) crossings_dnl dnl --corners $(CROSSINGS) --samples 0
 
 # every code of a drawn copy on transistors, beside the model fed with its values

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """emeladder agreement bench: model against transistors, copy by copy, at the MSB carries"""
 
+import concurrent.futures
 import pathlib
 import sys
 
@@ -11,17 +12,24 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from emeladder import characterise, copies, linearity, model  # noqa: E402
 
 COPIES = 20
+# copies simulated side by side, each ngspice run on one thread
+COPY_WORKERS = 2
 CODES = [0, 1023] + [code for carry in model.MSB_CARRIES for code in (carry - 1, carry)]
 
 
 def main():
     setup = copies.prepare()
 
-    # each copy in a run of its own, seeded from the sample and the copy
+    # Simulate each copy in a run of its own, seeded from the sample and the copy. Two run
+    # side by side, because this bench queues last of the sign-off and sets its end.
+    seeds = {copy: 100 * setup.sample + copy for copy in range(1, COPIES + 1)}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=COPY_WORKERS) as pool:
+        runs = {copy: pool.submit(copies.run_copy, setup, CODES, copy, seed) for copy, seed in seeds.items()}
+
+    # compare model and transistors in copy order
     predictions, measurements, offsets = [], [], []
-    for copy in range(1, COPIES + 1):
-        seed = 100 * setup.sample + copy
-        drawn = copies.run_copy(setup, CODES, copy, seed)
+    for copy, seed in seeds.items():
+        drawn = runs[copy].result()
         measured = model.msb_carry_dnl(copies.measured_currents(drawn, CODES))
         predicted = model.msb_carry_dnl(copies.fed_currents(setup, drawn))
         predictions.append(predicted)

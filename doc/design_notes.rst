@@ -50,6 +50,26 @@ Self-referenced bias
    Taking the VBP leg's cascode gate from VBC would have allowed a
    zero-current state between VBP and VBC. That gate is on IREF.
 
+Array leads and tail bar not matched
+   The first msb_array ran each resistor's lead from the row's edge to its
+   branch's spine, 37 um of 0.36 um Metal3 for branch 1 and 208 um for the
+   feed, each through single vias, and returned every tail through one
+   0.37 um bar and about 200 um of Metal1 to the VSS pin. Extracted with
+   resistance, the leads spanned 36 Ohm to 86 Ohm, the tails sat 6.5 mV to
+   7.2 mV above VSS, and branch_match read 0.28 LSB at tt with the outputs at
+   VDD - 0.81 V (0.229 LSB with them at 0.5 V), against 0.056 LSB from the
+   capacitance-only extraction. Each lead now has the same number of squares
+   (104.5, the Metal3 width set from 0.42 um to 3.0 um by its length), with
+   via arrays at both ends, and the tails land on a 10 um Metal2 bar whose
+   two ends reach a Metal3 to Metal5 strap through stacked via arrays, with
+   the VSS pin at the strap's middle. scripts/lead_resistance.py reads 12.43
+   Ohm to 12.48 Ohm for the leads and 0.006 mV between tails, and
+   branch_match reads 0.054 LSB at tt and 0.031 LSB at slow_hot (work-tree
+   runs of the array bench on the resistance extraction, before the switch
+   cascode bias). A 7 um bar with a Metal3 strap alone passed as drawn but
+   reached 0.085 mV between tails under the planted resistor fault, which
+   spreads the tails along the bar.
+
 Op-amp and output stage
 -----------------------
 
@@ -135,15 +155,59 @@ Holder speed after a ladder step
    less at slow_hot, fast and tt. The output stage draws 38.7 uA and the
    whole IP 186 uA at tt, against the 200 uA limit.
 
+Full scale rose with the pin when hot
+   The compliance bench at fast (3.6 V, 125 C) gave 0.65 LSB of full-scale
+   change between the pin's ends. Scratch runs of the core read each
+   device's channel current across the sweep, and found three causes. Each
+   branch cascode, with a DIBL-limited gain near 180 at 125 C, let the unit
+   drains rise 10 mV while COM followed the pin to 2.54 V, 4.5 nA a branch.
+   Above about 2.2 V the cascodes (drain to gate 1.5 V) and M_rc (240 um,
+   drain at the pin) added gate-induced drain leakage that the channel
+   currents do not show, 21 nA and 13 nA at 2.8 V. And the keep-alive
+   return's cascode bias, a long PMOS diode in strong inversion, drifted
+   0.19 V against the cascode's own source from -40 C to 125 C, so at 125 C
+   and the pin's high end MCO kept 0.14 V while MPO had 0.47 V. A switch
+   cascode MSC (8u/0.45u) between each branch's COM and its switches, and
+   MRS (24u/0.45u) above M_rc, both gated from VCS, hold those drains near
+   1.3 V with the pin high. VCS is three stacked hv NMOS diodes fed 0.6 uA
+   from VBP in bias_mirror, 2.1 V at fast and 2.9 V at slow, so it tracks
+   the switches' own threshold. The return's bias MPB is now MCO's own
+   density (3.2u/2u at 1.6 uA) below a 330 kOhm rppd drop, so MCO's source
+   sits 0.5 V below VDD at every corner. The compliance bench now gives
+   0.136 LSB at fast, 0.093 LSB at slow_hot, 0.087 LSB at tt and 0.086 LSB
+   at slow, and 0.132 LSB, 0.068 LSB and 0.124 LSB at the fast_low, ff_wcs
+   and ss_bcs crossings (work-tree runs of b95881c). MSC and MSON drop 16 mV
+   to 23 mV with the pin at 0.8 V, against 7 mV for MSON alone.
+
+Switch nodes at the pin's high end
+   With the switch cascode, an on branch's switch node sits at the pin only
+   while the pin is below the switch's own cascode level. At the pin's high
+   end the dnl bench's points with an MSB on stepped gmin (19 of 52 at
+   slow_hot), until that node's nodeset became the lower of the pin voltage
+   and its captured dump level, as COM's already was.
+
+Holder margin at fast
+   The holder bench gave 54.0 deg at fast at ladder code 0 (crossover
+   1.33 MHz), and 66 deg to 71 deg at the other corners. The phase fell by
+   30 deg more than the gain between 1 MHz and 4 MHz, a second pole near the
+   crossover from the 128 um2 gate of the second-stage device MN2 on the
+   first stage's output. MN2 at 2u/8u (two of them), the same shape as the
+   loads at a quarter of their area, keeps the mirror balanced (DUMPBUS
+   moves 0.02 mV) and gives 67.8 deg at fast with the crossover unchanged
+   (work-tree run of 15e3cfe), and 80 deg to 89 deg at tt, slow and
+   slow_hot.
+
 TOP - X is set by the reference cascode
    At slow_hot TOP sits 6.9 mV above the branches' unit drains. The holder
    contributes 0.2 mV of it; the rest is X1 sitting 7.1 mV above XR, because
    the reference cascode (120u/1u at 10 uA) and the branch cascodes
    (160u/1u at 12.8 uA) do not give the same unit-drain voltage. It stays
    inside the 10 mV window at the four sign-off corners, but reaches
-   11.1 mV at the ff_wcs crossing (``make crossings``), where the carries
-   still read 0.015 LSB. Matching the reference cascode's density to the
-   branch cascodes' is the repair, not made yet.
+   11.1 mV at the ff_wcs crossing (``make crossings``, record of bb0559d,
+   before the netlist changes since), where the carries still read
+   0.015 LSB. Matching the reference cascode's density to the branch
+   cascodes' is the repair, not made yet. The dnl bench now compares TOP
+   with the unit drains of all seven branches and prints the worst.
 
 Steering and ladder
 -------------------
@@ -252,6 +316,10 @@ Loop state lost between analyses
    state in the const plot and carry results across in shell variables, as
    residuals from code x 100 nA so that the carries keep their digits.
 
+A vector of one value cannot be indexed
+   compose with a single value makes a scalar, and indexing it as codes[k]
+   fails. The dnl bench reads a one-code list as the vector itself.
+
 Comparisons read as redirection
    In a let expression ngspice reads ``<`` and ``>`` as file redirection, so
    the settling bench's time window was empty. The benches use ``lt``,
@@ -292,6 +360,28 @@ Output noise band
    each code, its 0.052 LSB rms would reach about 0.17 LSB at the worst of
    1024 codes (3.3 sigma), an INL that a static trim current never shows. The model draws the noise of 1 Hz to 10 kHz (1.1 nA at
    tt) and prints the 1 MHz figure beside it.
+
+Branch degeneration without the body effect
+   The model's branch degeneration used gm R. When a unit's source rises,
+   its gate-source, bulk-source and drain-source voltages all fall, so the
+   loop gain is (gm + gmb + gds) R, 3.12 at tt instead of 2.39 (gmb is 0.30
+   of gm). With gm R the model's carry DNL ran 1.14 times the transistors'
+   over the 280 carries of the agreement bench's two samples. With the body
+   and output terms the fit is 0.021 + 0.997 times the model, and
+   model_agreement fell from 0.084 LSB and 0.098 LSB to 0.044 LSB and
+   0.036 LSB (work-tree runs before 49d7467).
+
+Op-amp offset predicted from the drawn values
+   The agreement bench fed the model each copy's simulated NODE - DUMPBUS,
+   so it could not catch an error in the model's own offset. The model now
+   steps every drawn value (delvto, factuo, l and w) of each of the op-amp's
+   17 devices in an undrawn follower, and predicts a copy's offset from that
+   copy's draws through those slopes. ngspice's @ probes cannot name a
+   device with a bus index (XMT[3]), so the drawn values are read with show.
+   The predictions sit 5 uV above the simulated offsets on average (RMS
+   error 5.1 uV and 5.4 uV in the two samples, against spreads of 136 uV and
+   107 uV), probably because the follower's output sits at 0.52 V and the
+   core's GATE at 1.23 V. That costs about 0.002 LSB.
 
 A seed after the header does not draw again
    A second ``.option seed`` placed after the corner's header left every

@@ -7,7 +7,12 @@ below has a failing case, a fix that the design now carries, and the test or
 run that covers it. A second reading of the plan added two cases (R1 and R2).
 The first transistor circuit was then read the same way, with a DC sweep of
 every code outside CI, and the headroom section of the plan was changed
-(DR10 to DR14).
+(DR10 to DR14). A review of the whole design after sign-off found that
+the array's extraction could not see its wiring and that several benches and
+records said more than they showed (DR15 to DR23). The plan's section on safe
+states and power-down was then read the same way (DR24 to DR28). The
+power-down mode is not built yet, so the tests of DR15, DR16 and DR24 to DR27
+come with it, and signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +39,9 @@ every code outside CI, and the headroom section of the plan was changed
      - Pair of about 2000 um2 each and a load with gm at most 0.3 of the
        pair's, for 0.15 mV one sigma. The model applies the op-amp draw
        through G(code).
-     - ``make dr2`` (offset sigma of separately drawn op-amps), inl_yield
+     - ``make dr2`` (offset sigma of separately drawn op-amps; its record
+       gave 0.115 mV and 0.154 mV in two draws of twenty, the second above
+       the 0.15 mV budget), inl_yield
        (the model draws the offset from forty op-amps at each corner), and the
        pytest case of 1 mV alone (1.09 LSB INL at code 43, 0.42 LSB DNL at
        127 to 128).
@@ -152,3 +159,126 @@ every code outside CI, and the headroom section of the plan was changed
        mismatch.
      - The dnl bench prints latch_errors and fallbacks at every corner and
        sample; carry_dnl at slow gives a value.
+   * - DR15
+     - VDD up with VDDD held at 0 for 20 us, IREF on: the output sinks
+       12.7 uA, then sinks up to 52 uA and sources up to 11 uA while VDDD
+       ramps, and v(IREF) reaches 1.58 V at slow.
+     - serious
+     - A VDD-domain off state (power_control) held while VDDD is absent.
+     - The power bench's vddd_late row, with the power-down mode (not built
+       yet).
+   * - DR16
+     - Code 1023 held, IREF arriving 30 us after the supplies: the pin
+       sources 3.4 uA to 3.9 uA as IREF arrives.
+     - serious
+     - A bias-present term in the off state, released in order.
+     - The release_sourcing row, with the power-down mode (not built yet).
+   * - DR17
+     - Extracted with resistance, the array's leads (37 um of Metal3 for
+       branch 1 to 208 um for the feed) and its one narrow tail bar give
+       branch_match 0.229 LSB at tt, and the feed 12.62 uA. The
+       capacitance-only extraction reads 0.056 LSB.
+     - serious
+     - Every lead has the same number of squares (Metal3 width set by
+       length) with via arrays at both ends, and the tails land on a 10 um
+       bar tied at both ends to a Metal3 to Metal5 strap.
+     - branch_match on msb_array extracted with resistance;
+       scripts/lead_resistance.py in ``make layout`` (leads within 2 Ohm,
+       tails within 0.05 mV); ``make dnl_rc`` (the dnl bench with the array
+       extracted with resistance, at tt and slow_hot).
+   * - DR18
+     - branch_match's pending reason blamed the tool for the bench's own
+       schematic bias mirror, and the bench held T1 to T7 at 0.5 V, where
+       the cascodes are in triode at slow_hot.
+     - serious
+     - The reason names the missing bias mirror layout and the best figure;
+       the bench holds the outputs at 0.79 V and VDD - 0.81 V and prints the
+       worse.
+     - branch_match at both COM levels, met once bias_mirror is drawn.
+   * - DR19
+     - Every record under doc/runs predates the m = N netlist change, and 17
+       of 19 name a commit with uncommitted changes.
+     - serious
+     - scripts/record_run.py refuses a tree with changes that no commit
+       holds. Figures that rest on an old record name its commit and say
+       that the netlist has changed since; the records are made again after
+       the power-down mode.
+     - Each record's commit line.
+   * - DR20
+     - The compliance and stability benches checked neither the latches nor
+       NODE, and their slow start points came through the transient
+       fallback.
+     - serious
+     - Both check every latch against its code and NODE against DUMPBUS at
+       every point, count ngspice's fallbacks, and fail on either.
+     - latch_errors and fallbacks printed by compliance, stability and dnl
+       at every corner.
+   * - DR21
+     - The dump-bus holder is a two-stage Miller loop whose stability no row
+       shows.
+     - moderate
+     - A command bench breaks the loop at the follower's gate in the whole
+       core. It gave 54.0 deg at fast, and the holder's second stage was
+       made a quarter of its area.
+     - The project's row holder_phase_margin, at least 55 deg at every
+       corner, at ladder codes 0 and 127 and both pin ends.
+   * - DR22
+     - The model bench listed cells that it did not simulate, took 12.8 uA
+       as the branch and feed currents, and the agreement bench fed the
+       model each copy's simulated NODE - DUMPBUS.
+     - moderate
+     - The cell lists name what is simulated, the branch and feed currents
+       come from the cells run, and each copy's offset is predicted from
+       that copy's drawn op-amp values through slopes of the model's own
+       follower runs.
+     - model_agreement, and the pytest case of twenty known copies in which
+       a zero offset or the next copy's offset moves the paired error from
+       below 1e-9 LSB to 0.106 LSB and 0.127 LSB.
+   * - DR23
+     - The crossings gave 0.24 LSB (fast at 3.0 V) and 0.32 LSB (ff MOS,
+       wcs rppd, 125 C) of full-scale change over the pin range; the
+       compliance bench at fast gave 0.65 LSB.
+     - moderate
+     - The return's cascode is biased from a replica below a fixed rppd
+       drop. A switch cascode in each steer_branch and one above M_rc,
+       gated from a bias of three gate drops, hold those drains near 1.3 V
+       (design notes, compliance when hot).
+     - The project's row compliance_corners, at most 0.25 LSB at every
+       corner, and ``make crossings`` (compliance added).
+   * - DR24
+     - In the off state the reference keeps VBN alive, so the VBP leg and
+       the return's bias leg draw 11.6 uA through the pull-ups.
+     - serious
+     - A series switch at the drain of each leg, opened in the off state.
+     - standby_current, with the power-down mode (not built yet).
+   * - DR25
+     - Forcing the level shifters' latches to dump fights the held code,
+       10 uA to 30 uA a shifter.
+     - serious
+     - The off state forces the gates that drive the switches; the latches
+       are reset only from the VDDD detector.
+     - standby_current and vddd_late, with the power-down mode (not built
+       yet).
+   * - DR26
+     - The first power sequence ran the VDDD ramp with IREF absent, where
+       nothing can flow.
+     - serious
+     - VDDD ramps with IREF on; its release is judged as a wake-up at
+       code 0.
+     - vddd_late, release_sourcing and wake_up, with the power-down mode
+       (not built yet).
+   * - DR27
+     - Weak pull-downs on GATE and G2 stop deciding them once the bias
+       passes 1 % of its value, so the arrival transient remains.
+     - serious
+     - A bias-present detector holds the off state without a reference, and
+       the state is left in order.
+     - release_sourcing at every entry and release, with the power-down
+       mode (not built yet).
+   * - DR28
+     - A tail bar dropping 0.5 mV under the feed's pair costs 0.15 LSB to
+       0.19 LSB between branch 1 and the feed.
+     - serious
+     - At most 0.05 mV between any two tails.
+     - scripts/lead_resistance.py (tails within 0.006 mV of each other as
+       drawn), and branch_match on the array extracted with resistance.
