@@ -55,11 +55,16 @@ build/logic/emeladder_logic.spice: build/logic/emeladder_logic.json scripts/logi
 clean:
 	rm -rf build
 
-# the project's tests: pytest, then the whole sign-off
+# The project's tests: pytest, then the whole sign-off of both configurations. The
+# array's runs beside the whole circuit's, which leaves cores idle at its end, and its
+# report follows the whole circuit's.
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/msb_array.toml
-	signoff run signoff/emeladder.toml
+	signoff run signoff/msb_array.toml > build/msb_array_signoff.log 2>&1 & array=$$!; \
+	signoff run signoff/emeladder.toml; whole=$$?; \
+	wait $$array; part=$$?; \
+	cat build/msb_array_signoff.log; \
+	test $$whole -eq 0 && test $$part -eq 0
 
 # recorded runs for the review's findings and the block benches, outside CI
 RECORD := $(PYTHON) scripts/record_run.py

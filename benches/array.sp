@@ -6,17 +6,26 @@ Xiref IREF 0 iref_source
 Xbias VDD 0 IREF VBN VBC VBP XR VCS bias_mirror
 Xarray 0 VBN VBC T1 T2 T3 T4 T5 T6 T7 LF msb_array
 
-* Hold the thermometer outputs at the COM level of the pin's low end first. The high
-* level is the pin's high end less the switch drop, where the on switch works as a cascode.
+* Each output reaches its hold level through a copy of the steering cell's switch
+* cascode MSC, gated from VCS as in use, so COM sits where the branch sees it. The
+* hold level is the pin's low end less the switch drop first, then its high end,
+* where MSC holds COM near 1.3 V.
 Vhigh high 0 {vdd - 0.81}
 Vhold hold 0 0.79
-VT1 hold T1 0
-VT2 hold T2 0
-VT3 hold T3 0
-VT4 hold T4 0
-VT5 hold T5 0
-VT6 hold T6 0
-VT7 hold T7 0
+VT1 hold D1 0
+XMSC1 D1 VCS T1 0 sg13_hv_nmos w=8u l=0.45u ng=1 m=1
+VT2 hold D2 0
+XMSC2 D2 VCS T2 0 sg13_hv_nmos w=8u l=0.45u ng=1 m=1
+VT3 hold D3 0
+XMSC3 D3 VCS T3 0 sg13_hv_nmos w=8u l=0.45u ng=1 m=1
+VT4 hold D4 0
+XMSC4 D4 VCS T4 0 sg13_hv_nmos w=8u l=0.45u ng=1 m=1
+VT5 hold D5 0
+XMSC5 D5 VCS T5 0 sg13_hv_nmos w=8u l=0.45u ng=1 m=1
+VT6 hold D6 0
+XMSC6 D6 VCS T6 0 sg13_hv_nmos w=8u l=0.45u ng=1 m=1
+VT7 hold D7 0
+XMSC7 D7 VCS T7 0 sg13_hv_nmos w=8u l=0.45u ng=1 m=1
 
 * the ladder holds its top at the reference leg's unit drain
 Efeed feed 0 XR 0 1
@@ -43,7 +52,7 @@ foreach level low high
     end
   end
   let feed_ua = feed * 1e6
-  let com = v(hold)
+  let com = v(T1)
   let xr = v(XR)
   echo "com_{$level}_v = $&com"
   echo "feed_current_{$level}_ua = $&feed_ua"

@@ -3,7 +3,12 @@ Design notes
 
 Each design failure met on the way, with its cause and its fix. The figures
 come from the block decks that were run while each cell was designed, at the
-corner named.
+corner named. A figure followed by a make target comes from that target's
+record under doc/runs, which names the commit that made it. Most of those
+records were made from work trees with uncommitted changes, and every one of
+them before the netlist changes of ace51cd (parallel units as m = N) and
+b95881c (switch cascodes and the return's replica bias), so they describe an
+earlier netlist. They are made again once the power-down mode is built.
 
 Bias and current array
 ----------------------
@@ -22,7 +27,7 @@ IREF peaked at 1.75 V at slow while VDD ramped
    did the same to IREF through the 50 kOhm VBC resistor. VBC is now a PMOS
    follower of IREF with 21.6 pF, which is off until VDD is up and then
    slews at its 5 uA tail, so the branches turn on over about 2 us. IREF
-   peaks at 1.41 V at slow (``make bias_startup``). A capacitor on VBN
+   peaks at 1.41 V at slow (``make bias_startup``, record of 013f184). A capacitor on VBN
    lowered the peak further but stretched the power-up recovery of VBN past
    the first code step, so VBN has none.
 
@@ -33,7 +38,7 @@ Slow output tail after a full-scale step
    output was then still 0.05 % of full scale off 3 us after the edge at
    typical. With VBC restored by the follower from VDD, VBN moves 0.33 mV
    and the seven-branch step settles in 0.27 us at typical
-   (``make bias_kick``).
+   (``make bias_kick``, record of 783edb6).
 
 Branch resistors over their mismatch budget
    At 1 um wide the branch resistor pair alone gave 0.086 % a branch against
@@ -117,7 +122,8 @@ Dump bus held by a replica loop
    four ladder unit resistors carrying eight branch units (3.2 uA), so
    DUMPBUS sits at XR plus 12.8 uA x R at every corner. DUMP moves less than
    1 uV between 0.1 uA and 12.8 uA and sits 0.43 mV to 0.55 mV above its
-   target at tt, slow, slow_hot and fast (``make out_stage_dump``). At
+   target at tt, slow, slow_hot and fast (``make out_stage_dump``, record of
+   1a9b12b). At
    slow_hot the MSB carries read +0.009 LSB to +0.024 LSB, against +0.25 LSB
    before, and M_rc keeps 0.209 V.
 
