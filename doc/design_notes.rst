@@ -208,12 +208,13 @@ TOP - X is set by the reference cascode
    contributes 0.2 mV of it; the rest is X1 sitting 7.1 mV above XR, because
    the reference cascode (120u/1u at 10 uA) and the branch cascodes
    (160u/1u at 12.8 uA) do not give the same unit-drain voltage. It stays
-   inside the 10 mV window at the four sign-off corners, but reaches
-   11.1 mV at the ff_wcs crossing (``make crossings``, record of bb0559d,
-   before the netlist changes since), where the carries still read
-   0.015 LSB. Matching the reference cascode's density to the branch
-   cascodes' is the repair, not made yet. The dnl bench now compares TOP
-   with the unit drains of all seven branches and prints the worst.
+   inside the 10 mV window at the four sign-off corners, but reached
+   11.1 mV at the ff_wcs crossing (``make crossings``, record of bb0559d),
+   where the carries still read 0.015 LSB. The dnl bench now compares TOP
+   with the unit drains of all seven branches and prints the worst, and the
+   crossings of ef03855 give 4.2 mV to 5.3 mV, 4.2 mV at ff_wcs. Matching
+   the reference cascode's density to the branch cascodes' would remove the
+   rest, and is not made.
 
 Steering and ladder
 -------------------

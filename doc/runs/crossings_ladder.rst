@@ -3,7 +3,7 @@ Run crossings_ladder
 
 Command: ``make`` target running ``signoff sim runs/runs.toml dr1_ladder --corner slow,fast_low,ss_bcs,ff_wcs --out build/runs/crossings_ladder -j 2``
 
-Commit: 013f184 with uncommitted changes
+Commit: ef03855
 
 Result: signoff sim finished.
 
