@@ -96,28 +96,33 @@ Accuracy model
 The placement model (emeladder/model.py) places every unit sink and branch
 resistor at its centre in layout/placement.csv, the table that draws
 msb_array. A branch's current is its 32 units' mean drive error divided by
-1 + gm R, less gm R / (1 + gm R) times the error of its resistor pair. The
-ladder is solved node by node with each resistor and switch, and the op-amp's
+1 + g R, less g R / (1 + g R) times the error of its resistor pair, where g is
+the unit's gm + gmb + gds. The ladder is solved node by node with each
+resistor and switch, fed with the feed branch's own current, and the op-amp's
 offset enters through the ladder's conductance between NODE and the dump bus.
-The unit, resistor and op-amp spreads and the operating point come from
-ngspice runs of the drawn cells at the same corner, and each code gets a draw
-of the output current noise over 1 Hz to 10 kHz (1.08 nA rms at tt in the
-clean-clone CI run of commit 582caf4). That noise is an estimate from a .noise
-analysis of the bias, the array and the ladder at full scale, without the
-op-amp, M_rc and the keep-alive pair. Over 1 Hz to 1 MHz it gives 5.17 nA in
-that run, against 5.17 nA from a .noise analysis of the whole core at tt in a
-work-tree run of commit b3f1c7a, so the parts left out add little.
+The unit, resistor and op-amp spreads, the branch and feed currents and the
+operating point come from ngspice runs of the drawn cells at the same corner,
+and each code gets a draw of the output current noise over 1 Hz to 10 kHz
+(1.08 nA rms at tt in the clean-clone CI run of commit 914000b). That noise is
+an estimate from a .noise analysis of the bias, the array and the ladder at
+full scale, without the op-amp, M_rc and the keep-alive pair. Over 1 Hz to
+1 MHz it gives 5.18 nA in that run, against 5.17 nA from a .noise analysis of
+the whole core at tt in a work-tree run of commit b3f1c7a, before the netlist
+changes since, so the parts left out add little.
 
 Model against transistors
 -------------------------
 
 The agreement bench draws 20 copies of the analog core at tt, each with its
 own seed, and feeds the model each copy's drawn unit thresholds and mobility
-factors, resistor values and op-amp offset. In the clean-clone CI run of
-commit 582caf4 the worst paired difference at the seven MSB carries is
-0.086 LSB (sample 1) and 0.099 LSB (sample 2), against 0.15 LSB. Over the
-140 carries of each sample the model reads 0.025 LSB and 0.021 LSB below the
-transistors on average, with a spread of 0.026 LSB and 0.027 LSB.
+factors and resistor values. The model predicts each copy's op-amp offset
+from the values that copy's op-amp devices drew, through slopes from its own
+follower runs, so the offset is the model's and not read from the copy's
+solution. In the clean-clone CI run of commit 914000b the worst paired
+difference at the seven MSB carries is 0.036 LSB (sample 1) and 0.034 LSB
+(sample 2), against 0.15 LSB. Over the 140 carries of each sample the model
+reads 0.020 LSB below the transistors on average, with a spread of
+0.007 LSB and 0.005 LSB.
 
 The recorded run sweep_1024 (``make sweep``, commit a08fa25, from a work tree
 with uncommitted changes and before the netlist changes of ace51cd and

@@ -181,9 +181,14 @@ Full scale rose with the pin when hot
    density (3.2u/2u at 1.6 uA) below a 330 kOhm rppd drop, so MCO's source
    sits 0.5 V below VDD at every corner. The compliance bench now gives
    0.136 LSB at fast, 0.093 LSB at slow_hot, 0.087 LSB at tt and 0.086 LSB
-   at slow, and 0.132 LSB, 0.068 LSB and 0.124 LSB at the fast_low, ff_wcs
-   and ss_bcs crossings (work-tree runs of b95881c). MSC and MSON drop 16 mV
-   to 23 mV with the pin at 0.8 V, against 7 mV for MSON alone.
+   at slow (clean-clone CI run of 914000b), and 0.132 LSB, 0.068 LSB and
+   0.124 LSB at the fast_low, ff_wcs and ss_bcs crossings (``make
+   crossings``, record of ef03855). MSC and MSON drop 16 mV to 23 mV with
+   the pin at 0.8 V, against 7 mV for MSON alone. COM now swings less when
+   a branch switches, and the full-scale step at slow settles in 0.60 us
+   instead of 0.89 us. The array bench holds each output through a copy of
+   MSC, so branch_match sees COM where the branches see it (1.33 V to
+   1.76 V with the pin high). The supply current rose by 0.7 uA.
 
 Switch nodes at the pin's high end
    With the switch cascode, an on branch's switch node sits at the pin only
@@ -286,6 +291,15 @@ Common nodes at the pin's high end
    level near 2.2 V instead, so each point with an MSB on stepped again. The
    nodeset of an on branch's COM is the lower of the pin voltage and the
    captured dump level.
+
+Wire resistors have no nodesets
+   The dnl bench with msb_array extracted with wire resistance (``make
+   dnl_rc``, record of ef03855) ran at tt without a fallback and gave
+   0.040 LSB of carry DNL. At slow_hot, 14 of its first 18 points stepped
+   gmin, because the inner nets of the extracted wires get no nodesets, and
+   the run passed signoff's 30-minute limit. The whole-circuit benches
+   therefore keep the capacitance-only extraction, and msb_array's own
+   array bench, which solves two operating points, takes the wires.
 
 Bus nets cannot be nodeset
    A net named with a bus index (RC[0]) reads as an indexed vector in the
@@ -458,3 +472,17 @@ CI time with the agreement bench
    minutes). Its dnl samples took 120 s on average against 160 s in the run
    of ff55e1f, the agreement bench started 14.3 minutes into the spec check
    and ran for 9.5, and the planted faults took 1.8 minutes after it.
+
+   With the array's wires, the holder bench, compliance at every corner and
+   the switch cascodes added, the clean-clone CI run of e6dba2b took
+   30.7 minutes. Its settling bench at slow started 15 minutes into the spec
+   check, behind the queued work of the function, dnl, model and agreement
+   benches, and ran 10 minutes, and the transients at slow run about 16 %
+   longer than before the switch cascodes (9.6 minutes against 8.3 minutes
+   for settling at slow, run side by side). A
+   mismatch sample of the dnl bench now reads the carries at the pin's high
+   end alone and code 0 at both ends (benches/dnl.sp gives the measured
+   reason), 28 operating points instead of 52, the agreement bench simulates two
+   copies side by side, and msb_array's sign-off runs beside the whole
+   circuit's. The clean-clone CI run of 914000b took 27.0 minutes, with the
+   spec check in 1419 s and the planted faults in 164 s.

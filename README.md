@@ -18,40 +18,42 @@ The three MSBs drive seven equal thermometer branches of 128 LSB, each degenerat
 
 ## Results
 
-The msb_array core is simulated from its extracted layout (capacitance only) in every whole-circuit bench and in the model's own ngspice runs, and the other blocks are schematics. The figures below come from `.ci/run` (`make test`, that is `signoff run` on both configurations) on a clean clone of commit 582caf4, which took 26.2 minutes on 8 cores, with the worst corner named. A clean-clone run of ace51cd, whose op-amp also had its parallel devices written as one, took 25.1 minutes (design notes, CI time). emeladder is signed off (SIGNOFF PASS). msb_array stays open on one row that signoff refuses while the bias mirror has no layout, listed in `signoff/pending`. The datasheet, `doc/datasheet.rst`, gives every row at every corner.
+The msb_array core is simulated from its extracted layout (capacitance only) in every whole-circuit bench and in the model's own ngspice runs, and the other blocks are schematics. msb_array's own configuration extracts it with wire resistance. The figures below come from `.ci/run` (`make test`, that is pytest and `signoff run` on both configurations) on a clean clone of commit 914000b, which took 27.0 minutes on 8 cores, with the worst corner named. emeladder is signed off (SIGNOFF PASS). msb_array stays open on one row that signoff judges on the schematic while the bias mirror in its bench has no layout, listed in `signoff/pending` with the parts of the plan not built yet. The datasheet, `doc/datasheet.rst`, gives every row at every corner.
 
 | Row | Limit | Figure | Worst corner | Source | State |
 |---|---|---|---|---|---|
-| function_typical | at most 2 % | 0.115 % | tt | extracted core | met |
-| function_corners | at most 4 % | 0.131 % | slow | extracted core | met |
-| carry_dnl | at most 0.5 LSB | 0.035 LSB | fast | extracted core | met |
-| carry_dnl_mismatch | at most 0.9 LSB, 40 runs | 0.455 LSB (sample 30) | tt | extracted core | met |
-| carry_dnl_stretch (stretch) | at most 0.25 LSB | 0.027 LSB | tt | extracted core | met |
-| inl_yield | at most 1.0 LSB, 99th percentile of 500 draws | 0.671 LSB (fast, sample 1) | fast | model | met |
-| inl_stretch (stretch) | at most 0.5 LSB | 0.617 LSB (sample 1) | tt | model | missed, gates nothing |
-| gradient_inl | at most 0.25 LSB | 0.0009 LSB | slow_hot | model | met |
-| model_agreement | at most 0.15 LSB | 0.099 LSB (sample 2) | tt | model against 20 extracted-core copies | met |
-| compliance | at most 0.25 LSB | 0.098 LSB | slow | extracted core | met |
-| settling | at most 2 us | 0.89 us | slow | extracted core | met |
-| supply_current | at most 200 uA | 186 uA | tt | extracted core | met |
-| phase_margin | at least 55 deg | 73.2 deg | fast | extracted core | met |
+| function_typical | at most 2 % | 0.116 % | tt | extracted core | met |
+| function_corners | at most 4 % | 0.132 % | slow | extracted core | met |
+| carry_dnl | at most 0.5 LSB | 0.043 LSB | fast | extracted core | met |
+| carry_dnl_mismatch | at most 0.9 LSB, 40 runs | 0.478 LSB (sample 28) | tt | extracted core | met |
+| carry_dnl_stretch (stretch) | at most 0.25 LSB | 0.029 LSB | tt | extracted core | met |
+| inl_yield | at most 1.0 LSB, 99th percentile of 500 draws | 0.697 LSB (fast, sample 1) | fast | model | met |
+| inl_stretch (stretch) | at most 0.5 LSB | 0.615 LSB (sample 1) | tt | model | missed, gates nothing |
+| gradient_inl | at most 0.25 LSB | 0.013 LSB | fast | model | met |
+| model_agreement | at most 0.15 LSB | 0.036 LSB (sample 1) | tt | model against 20 extracted-core copies | met |
+| compliance | at most 0.25 LSB | 0.086 LSB | slow | extracted core | met |
+| settling | at most 2 us | 0.60 us | slow | extracted core | met |
+| supply_current | at most 200 uA | 186.7 uA | tt | extracted core | met |
+| phase_margin | at least 55 deg | 71.7 deg | slow | extracted core | met |
 | logic_failures, logic_unknowns | 0 | 0 and 0 | | Icarus | met |
 | flow_setup, flow_hold | at least 0 ns | 4.007 ns and 0.104 ns | slow and fast Liberty, 5 % derate | OpenROAD flow | met |
 | flow_violations | 0 | 0 | | OpenROAD flow | met |
-| ladder_bit_weights (project) | at most 0.5 LSB | 0.018 LSB | fast | extracted core | met |
-| zero_code_current (project) | at most 50 nA | 7.4 nA | fast | extracted core | met |
-| zero_code_current_mismatch (project) | at most 50 nA, 40 runs | 31.7 nA (sample 37) | tt | extracted core | met |
+| ladder_bit_weights (project) | at most 0.5 LSB | 0.018 LSB | slow_hot | extracted core | met |
+| zero_code_current (project) | at most 50 nA | 3.2 nA | slow_hot | extracted core | met |
+| zero_code_current_mismatch (project) | at most 50 nA, 40 runs | 32.7 nA (sample 20) | tt | extracted core | met |
 | iref_startup (project) | at most 1.5 V | 1.41 V | slow | extracted core | met |
-| carry_settling (project) | at most 2 us | 1.16 us | slow_hot | extracted core | met |
-| msb_array branch_match | at most 0.2 LSB | 0.056 LSB | slow_hot | extracted array, bias mirror schematic | open (tool) |
+| compliance_corners (project) | at most 0.25 LSB | 0.136 LSB | fast | extracted core | met |
+| holder_phase_margin (project) | at least 55 deg | 67.8 deg | fast | extracted core | met |
+| carry_settling (project) | at most 2 us | 1.17 us | slow_hot | extracted core | met |
+| msb_array branch_match | at most 0.2 LSB | 0.036 LSB | fast | array extracted with wire resistance, bias mirror schematic | open (bias mirror not drawn) |
 
-msb_array passes DRC and LVS (350 devices, 72,873 um2) and the project's own check of the latch-up tie distance and the wide-line spacing rules. The four planted faults are caught: the op-amp's Miller capacitor at a tenth by phase_margin, the unit sinks at the kit's minimum length by inl_yield, one branch's resistor pair moved off the centroid in the placement table by gradient_inl, and the thermometer decoder off by one by logic_failures.
+msb_array passes DRC and LVS (350 devices, 76,330 um2) and the project's own checks of the latch-up tie distance, the wide-line spacing rules and its lead and tail-bar resistance (`scripts/lead_resistance.py` in `make layout`: every resistor lead 12.425 Ohm to 12.483 Ohm, tails within 0.006 mV of each other, with the kit's typical sheet and via resistances). The four planted faults are caught: the op-amp's Miller capacitor at a tenth by phase_margin, the unit sinks at the kit's minimum length by inl_yield, one branch's resistor pair moved off the centroid in the placement table by gradient_inl, and the thermometer decoder off by one by logic_failures.
 
-The recorded runs under `doc/runs/` (made by their make targets, each record naming the commit that made it) give the ladder legs binary within 0.012 % at slow_hot (DR1), an op-amp offset sigma of 0.115 mV and 0.154 mV in two draws of twenty instances against the 0.15 mV budget (DR2), a branch sigma of 0.061 % to 0.073 % with a unit gm/Id of 12.5 /V (DR3), full scale losing 0.0015 LSB between 0.80 V and 0.79 V at the pin at slow_hot (DR4), DUMPBUS held within 1 uV over the dumped current at every corner and crossing, a phase margin of at least 73 deg at the crossings, and a peak v(IREF) of 1.41 V at slow during the supply ramp. The 200-seed carry tail (`make carry_tail`, doc/runs/carry_tail.rst) gives the worst carry DNL a median of 0.231 LSB, a 95th percentile of 0.390 LSB and a worst of 0.531 LSB against 0.9 LSB, and the zero-code current a worst of 42.3 nA against 50 nA. The 1024-code sweep of a drawn copy is in doc/runs/sweep_1024.rst.
+The crossings of commit ef03855 (`make crossings`, doc/runs/crossings_*.rst) give a full-scale change of 0.068 LSB to 0.132 LSB over the pin range, a phase margin of at least 70.1 deg, TOP within 5.3 mV of every branch's unit drains, DUMPBUS within 0.6 mV of its target and a peak v(IREF) of 1.41 V. The dnl bench with msb_array extracted with wire resistance (`make dnl_rc`, doc/runs/dnl_rc.rst, ef03855) gives 0.040 LSB of carry DNL at tt with no fallback. At slow_hot it did not finish: the wire resistors' inner nets get no nodesets, 14 of the first 18 points stepped gmin, and the run passed signoff's 30-minute limit. The other records under `doc/runs/` were made before the netlist changes of ace51cd (parallel units as m = N) and b95881c (switch cascodes), mostly from work trees with uncommitted changes, and are made again once the power-down mode is built: the ladder legs binary within 0.012 % at slow_hot (DR1, 013f184), an op-amp offset sigma of 0.115 mV and 0.154 mV in two draws of twenty instances, the second above its 0.15 mV budget (DR2, 1a9b12b), a branch sigma of 0.061 % to 0.073 % with a unit gm/Id of 12.5 /V (DR3, 013f184), full scale losing 0.0015 LSB between 0.80 V and 0.79 V at the pin at slow_hot (DR4, 1a9b12b), the 200-seed carry tail (`make carry_tail`, 4283789) with a worst carry DNL of 0.531 LSB and a worst zero-code current of 42.3 nA, and the 1024-code sweep of a drawn copy (doc/runs/sweep_1024.rst, a08fa25).
 
 ## Placement model and update register
 
-`emeladder/model.py` places every unit sink and branch resistor at its centre in `layout/placement.csv`, the table that also draws msb_array, and turns one draw of their errors, the ladder's resistors and the op-amp's offset into the 1024 output currents. Its spreads and operating point come from ngspice runs of the drawn cells at the same corner (`emeladder/characterise.py`), made by the model's own command benches through the header and netlist that signoff gives them: `benches/model.py` (INL yield over 500 draws), `benches/gradient.py` (a 1 % gradient in the worst direction) and `benches/agreement.py` (20 drawn copies of the core, each compared with the model fed with that copy's drawn values). The update register has a self-checking Icarus testbench and a reset test (`benches/logic.py`), and `benches/flow.py` takes it through the kit's stock OpenROAD flow with the settings in `flow/`.
+`emeladder/model.py` places every unit sink and branch resistor at its centre in `layout/placement.csv`, the table that also draws msb_array, and turns one draw of their errors, the ladder's resistors and the op-amp's offset into the 1024 output currents. Its spreads and operating point come from ngspice runs of the drawn cells at the same corner (`emeladder/characterise.py`), made by the model's own command benches through the header and netlist that signoff gives them: `benches/model.py` (INL yield over 500 draws), `benches/gradient.py` (a 1 % gradient in the worst direction) and `benches/agreement.py` (20 drawn copies of the core, each compared with the model fed with that copy's drawn values, its op-amp offset predicted from the values that its op-amp devices drew). `layout/placement.csv` is written by `layout/placement.py`. The DUMPBUS holder's stability is shown by `benches/holder.py`, which breaks its loop at the follower's gate in the whole core. The update register has a self-checking Icarus testbench and a reset test (`benches/logic.py`), and `benches/flow.py` takes it through the kit's stock OpenROAD flow with the settings in `flow/`.
 
 The datasheet, with the characteristics at every corner and the main curves, is `doc/datasheet.rst`.
 
@@ -76,7 +78,7 @@ Build the whole circuit and run it at typical, printing code against current:
 
     make typical
 
-Run the tests (pytest, then the whole sign-off of both configurations, `signoff/msb_array.toml` and `signoff/emeladder.toml`):
+Run the tests (pytest, then the whole sign-off of both configurations, `signoff/emeladder.toml` and, beside it, `signoff/msb_array.toml`, whose report follows):
 
     make test
 
