@@ -163,7 +163,7 @@ Holder speed after a ladder step
 
 Full scale rose with the pin when hot
    The compliance bench at fast (3.6 V, 125 C) gave 0.65 LSB of full-scale
-   change between the pin's ends. Scratch runs of the core read each
+   change between the pin's ends. Scratch runs of the core of 7215043 read each
    device's channel current across the sweep, and found three causes. Each
    branch cascode, with a DIBL-limited gain near 180 at 125 C, let the unit
    drains rise 10 mV while COM followed the pin to 2.54 V, 4.5 nA a branch.

@@ -145,8 +145,10 @@ def test_missing_layout_fails(tmp_path):
     assert "no such file" in result.stderr
 
 
-def test_garbled_layout_fails():
-    result = run(CASES / "lead_resistance_garbled.gds")
+def test_garbled_layout_fails(tmp_path):
+    damaged = tmp_path / "damaged.gds"
+    damaged.write_text("not a layout, written as text to stand for a damaged stream file\n")
+    result = run(damaged)
     assert result.returncode != 0
     assert "cannot read it as a layout" in result.stderr
 
