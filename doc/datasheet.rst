@@ -124,48 +124,44 @@ difference at the seven MSB carries is 0.036 LSB (sample 1) and 0.034 LSB
 reads 0.020 LSB below the transistors on average, with a spread of
 0.007 LSB and 0.005 LSB.
 
-The recorded run sweep_1024 (``make sweep``, commit a08fa25, from a work tree
-with uncommitted changes and before the netlist changes of ace51cd and
-b95881c) solves all 1024
+The recorded run sweep_1024 (``make sweep``, commit 43a21a7) solves all 1024
 codes of one drawn copy at tt for each of two seeds. The transistors give a
-worst |DNL| of 0.181 LSB and 0.229 LSB and a worst |INL| of 0.203 LSB and
-0.296 LSB, and the model fed with the same draws agrees within 0.057 LSB in
-DNL and 0.036 LSB in INL at every code.
+worst |DNL| of 0.170 LSB and 0.261 LSB and a worst |INL| of 0.188 LSB and
+0.468 LSB, and the model fed with the same draws agrees within 0.038 LSB in
+DNL and 0.032 LSB in INL at every code.
 
 Curves
 ------
 
-The curves below come from recorded runs made before the netlist changes of
-ace51cd (parallel units as m = N) and b95881c (switch cascodes and the
-keep-alive return's replica bias), at the commits named. They are made again
-once the power-down mode is built. The characteristics table above holds the
-current circuit.
+The curves below come from the recorded runs of ``make sweep`` and ``make
+plots`` at commit 43a21a7.
 
 .. figure:: img/sweep_1024.png
 
    Current, DNL and INL against code for one mismatch draw at tt, on
    transistors and from the model fed with the values that ngspice drew for
-   that copy (record sweep_1024, commit a08fa25).
+   that copy (record sweep_1024).
 
 .. figure:: img/datasheet_compliance.png
 
    Full-scale current against the IOUT pin voltage at the slow corner
-   (record datasheet_compliance, commit 513174f).
+   (record datasheet_compliance).
 
 .. figure:: img/datasheet_settling.png
 
    Full-scale steps at the slow corner into 1.5 V through 1 kOhm with 5 pF
-   (record datasheet_settling, commit 513174f).
+   (record datasheet_settling).
 
 .. figure:: img/datasheet_stability.png
 
    Loop gain and phase of the regulated cascode at ladder code 0 with the pin
-   at 0.8 V, at the four corners (record datasheet_stability, commit
-   513174f). At slow the gain then stayed within a few dB of 0 dB from about
-   1 MHz to 5 MHz. The stability bench now judges every 0 dB crossing.
+   at 0.8 V, at the four corners (record datasheet_stability). At slow the
+   gain stays within a few dB of 0 dB from about 1 MHz to 7 MHz, so its
+   crossover moves far with small changes, and the stability bench judges
+   every 0 dB crossing.
 
 .. figure:: img/msb_array_layout.png
 
-   The msb_array layout (commit ef03855): the 16 x 16 unit grid with its
+   The msb_array layout: the 16 x 16 unit grid with its
    dummy ring, the cascode row above it, and the resistor row below it with
    its width-matched leads and, at its right, the tail bar and its VSS strap.

@@ -4,11 +4,8 @@ Design notes
 Each design failure met on the way, with its cause and its fix. The figures
 come from the block decks that were run while each cell was designed, at the
 corner named. A figure followed by a make target comes from that target's
-record under doc/runs, which names the commit that made it. Most of those
-records were made from work trees with uncommitted changes, and every one of
-them before the netlist changes of ace51cd (parallel units as m = N) and
-b95881c (switch cascodes and the return's replica bias), so they describe an
-earlier netlist. They are made again once the power-down mode is built.
+record under doc/runs, which names the clean commit that made it. Figures
+that name an older commit describe the netlist of that commit.
 
 Bias and current array
 ----------------------
@@ -27,7 +24,7 @@ IREF peaked at 1.75 V at slow while VDD ramped
    did the same to IREF through the 50 kOhm VBC resistor. VBC is now a PMOS
    follower of IREF with 21.6 pF, which is off until VDD is up and then
    slews at its 5 uA tail, so the branches turn on over about 2 us. IREF
-   peaks at 1.41 V at slow (``make bias_startup``, record of 013f184). A capacitor on VBN
+   peaks at 1.41 V at slow (``make bias_startup``, record of 43a21a7). A capacitor on VBN
    lowered the peak further but stretched the power-up recovery of VBN past
    the first code step, so VBN has none.
 
@@ -36,9 +33,10 @@ Slow output tail after a full-scale step
    the IREF node through 50 kOhm, so that charge was taken from the
    reference leg, and VBN followed with a time constant near 1 us. The
    output was then still 0.05 % of full scale off 3 us after the edge at
-   typical. With VBC restored by the follower from VDD, VBN moves 0.33 mV
-   and the seven-branch step settles in 0.27 us at typical
-   (``make bias_kick``, record of 783edb6).
+   typical. With VBC restored by the follower from VDD, VBN moved 0.33 mV
+   and the seven-branch step settled in 0.27 us at typical (record of
+   783edb6, before the switch cascodes). With the switch cascodes VBN moves
+   0.067 mV and VBC 1.9 mV (``make bias_kick``, record of 43a21a7).
 
 Branch resistors over their mismatch budget
    At 1 um wide the branch resistor pair alone gave 0.086 % a branch against
@@ -121,9 +119,9 @@ Dump bus held by a replica loop
    a replica drop at XR, the reference leg's own unit drain. The replica is
    four ladder unit resistors carrying eight branch units (3.2 uA), so
    DUMPBUS sits at XR plus 12.8 uA x R at every corner. DUMP moves less than
-   1 uV between 0.1 uA and 12.8 uA and sits 0.43 mV to 0.55 mV above its
+   1 uV between 0.1 uA and 12.8 uA and sits 0.45 mV to 0.56 mV above its
    target at tt, slow, slow_hot and fast (``make out_stage_dump``, record of
-   1a9b12b). At
+   43a21a7). At
    slow_hot the MSB carries read +0.009 LSB to +0.024 LSB, against +0.25 LSB
    before, and M_rc keeps 0.209 V.
 
@@ -322,6 +320,16 @@ Start point at the high pin end
    One mismatch sample found no start point at the pin's high end from
    zero. That start point now begins from the low end's captured values.
 
+   In the 200-seed carry tail of 43a21a7 (``make carry_tail``), sample 95
+   again found no start point at the pin's high end from the low end's
+   values, in dynamic and true gmin stepping, source stepping and the
+   transient operating point alike, and its run gave no figure. signoff then
+   records no value of the row for any sample, so that record holds no tail.
+   The 40 samples of CI found every start point (sample 20 through the
+   transient operating point, which seeds the nodesets and is not judged).
+   A start point reached in steps of the pin from the low end is the repair
+   to try, and it is not made yet.
+
 DC sweeps through codes do not work
    A DC sweep that steps the switch lines along the code path needs gmin or
    source stepping at almost every point, because each latch in a level
@@ -441,9 +449,8 @@ CI time with the agreement bench
    the whole sign-off near 30 minutes on 8 cores, the dnl bench no longer
    solves ladder codes 1, 2, 4, 8 and 16 at both pin ends, which it printed as
    DC bit weights beside its rows. The project's row ladder_bit_weights reads
-   every ladder bit from the function bench at every corner, as before, and
-   the 200-seed carry tail (doc/runs/carry_tail.rst) still holds the DC bit
-   weights of the dnl bench before this change. signoff queues the benches in
+   every ladder bit from the function bench at every corner, as before.
+   signoff queues the benches in
    the order of the locked rows, so the agreement bench starts once the dnl
    samples are done and sets the end of the run. The clean-clone CI run of
    a08fa25 took 29.3 minutes. Its agreement bench ran for 11 minutes after the

@@ -40,8 +40,8 @@ come with it, and signoff/pending lists it.
        pair's, for 0.15 mV one sigma. The model applies the op-amp draw
        through G(code).
      - ``make dr2`` (offset sigma of separately drawn op-amps; its record
-       gave 0.115 mV and 0.154 mV in two draws of twenty, the second above
-       the 0.15 mV budget), inl_yield
+       of 43a21a7 gives 0.115 mV and 0.154 mV in two draws of twenty, the
+       second above the 0.15 mV budget), inl_yield
        (the model draws the offset from forty op-amps at each corner), and the
        pytest case of 1 mV alone (1.09 LSB INL at code 43, 0.42 LSB DNL at
        127 to 128).
@@ -200,9 +200,8 @@ come with it, and signoff/pending lists it.
        of 19 name a commit with uncommitted changes.
      - serious
      - scripts/record_run.py refuses a tree with changes that no commit
-       holds. Figures that rest on an old record name its commit and say
-       that the netlist has changed since; the records are made again after
-       the power-down mode.
+       holds, and every record was made again from a clean commit after
+       the last netlist change (43a21a7 and ef03855).
      - Each record's commit line.
    * - DR20
      - The compliance and stability benches checked neither the latches nor

@@ -3,7 +3,7 @@ Run dr1_ladder
 
 Command: ``make`` target running ``signoff sim runs/runs.toml dr1_ladder --corner tt,slow,slow_hot --out build/runs/dr1_ladder -j 2``
 
-Commit: 013f184 with uncommitted changes
+Commit: 43a21a7
 
 Result: signoff sim finished.
 

@@ -49,7 +49,7 @@ The msb_array core is simulated from its extracted layout (capacitance only) in 
 
 msb_array passes DRC and LVS (350 devices, 76,330 um2) and the project's own checks of the latch-up tie distance, the wide-line spacing rules and its lead and tail-bar resistance (`scripts/lead_resistance.py` in `make layout`: every resistor lead 12.425 Ohm to 12.483 Ohm, tails within 0.006 mV of each other, with the kit's typical sheet and via resistances). The four planted faults are caught: the op-amp's Miller capacitor at a tenth by phase_margin, the unit sinks at the kit's minimum length by inl_yield, one branch's resistor pair moved off the centroid in the placement table by gradient_inl, and the thermometer decoder off by one by logic_failures.
 
-The crossings of commit ef03855 (`make crossings`, doc/runs/crossings_*.rst) give a full-scale change of 0.068 LSB to 0.132 LSB over the pin range, a phase margin of at least 70.1 deg, TOP within 5.3 mV of every branch's unit drains, DUMPBUS within 0.6 mV of its target and a peak v(IREF) of 1.41 V. The dnl bench with msb_array extracted with wire resistance (`make dnl_rc`, doc/runs/dnl_rc.rst, ef03855) gives 0.040 LSB of carry DNL at tt with no fallback. At slow_hot it did not finish: the wire resistors' inner nets get no nodesets, 14 of the first 18 points stepped gmin, and the run passed signoff's 30-minute limit. The other records under `doc/runs/` were made before the netlist changes of ace51cd (parallel units as m = N) and b95881c (switch cascodes), mostly from work trees with uncommitted changes, and are made again once the power-down mode is built: the ladder legs binary within 0.012 % at slow_hot (DR1, 013f184), an op-amp offset sigma of 0.115 mV and 0.154 mV in two draws of twenty instances, the second above its 0.15 mV budget (DR2, 1a9b12b), a branch sigma of 0.061 % to 0.073 % with a unit gm/Id of 12.5 /V (DR3, 013f184), full scale losing 0.0015 LSB between 0.80 V and 0.79 V at the pin at slow_hot (DR4, 1a9b12b), the 200-seed carry tail (`make carry_tail`, 4283789) with a worst carry DNL of 0.531 LSB and a worst zero-code current of 42.3 nA, and the 1024-code sweep of a drawn copy (doc/runs/sweep_1024.rst, a08fa25).
+The crossings of commit ef03855 (`make crossings`, doc/runs/crossings_*.rst) give a full-scale change of 0.068 LSB to 0.132 LSB over the pin range, a phase margin of at least 70.1 deg, TOP within 5.3 mV of every branch's unit drains, DUMPBUS within 0.6 mV of its target and a peak v(IREF) of 1.41 V. The dnl bench with msb_array extracted with wire resistance (`make dnl_rc`, doc/runs/dnl_rc.rst, ef03855) gives 0.040 LSB of carry DNL at tt with no fallback. At slow_hot it did not finish: the wire resistors' inner nets get no nodesets, 14 of the first 18 points stepped gmin, and the run passed signoff's 30-minute limit. The records of commit 43a21a7, made from a clean clone, give the ladder legs binary within 0.012 % at slow_hot (DR1, `make dr1`), an op-amp offset sigma of 0.115 mV and 0.154 mV in two draws of twenty instances, the second above its 0.15 mV budget (DR2), a branch sigma of 0.064 % to 0.082 % with a unit gm/Id of 12.5 /V (DR3), full scale losing 0.0015 LSB between 0.80 V and 0.79 V at the pin at slow_hot (DR4), DUMPBUS within 0.56 mV of its target and moving 0.14 uV over the dumped current (`make out_stage_dump`), a peak v(IREF) of 1.41 V at slow (`make bias_startup`), and a worst |DNL| of 0.170 LSB and 0.261 LSB and a worst |INL| of 0.188 LSB and 0.468 LSB over all 1024 codes of two drawn copies on transistors, with the model within 0.038 LSB of them (`make sweep`). The 200-seed carry tail (`make carry_tail`) gave no tail: sample 95 found no start point at the pin's high end, and signoff then records no value for any sample (design notes, start point at the high pin end).
 
 ## Placement model and update register
 
