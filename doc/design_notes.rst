@@ -492,4 +492,6 @@ CI time with the agreement bench
    reason), 28 operating points instead of 52, the agreement bench simulates two
    copies side by side, and msb_array's sign-off runs beside the whole
    circuit's. The clean-clone CI run of 914000b took 27.0 minutes, with the
-   spec check in 1419 s and the planted faults in 164 s.
+   spec check in 1419 s and the planted faults in 164 s, while one ngspice
+   run of a record shared the machine for its first 9 minutes. The run of
+   68064dc, alone on the machine, took 22.1 minutes with the same figures.

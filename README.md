@@ -18,7 +18,7 @@ The three MSBs drive seven equal thermometer branches of 128 LSB, each degenerat
 
 ## Results
 
-The msb_array core is simulated from its extracted layout (capacitance only) in every whole-circuit bench and in the model's own ngspice runs, and the other blocks are schematics. msb_array's own configuration extracts it with wire resistance. The figures below come from `.ci/run` (`make test`, that is pytest and `signoff run` on both configurations) on a clean clone of commit 914000b, which took 27.0 minutes on 8 cores, with the worst corner named. emeladder is signed off (SIGNOFF PASS). msb_array stays open on one row that signoff judges on the schematic while the bias mirror in its bench has no layout, listed in `signoff/pending` with the parts of the plan not built yet. The datasheet, `doc/datasheet.rst`, gives every row at every corner.
+The msb_array core is simulated from its extracted layout (capacitance only) in every whole-circuit bench and in the model's own ngspice runs, and the other blocks are schematics. msb_array's own configuration extracts it with wire resistance. The figures below come from `.ci/run` (`make test`, that is pytest and `signoff run` on both configurations) on a clean clone of commit 914000b, which took 27.0 minutes on 8 cores with one other ngspice run beside it for its first 9 minutes, with the worst corner named. A clean-clone run of 68064dc, whose later commits change the records, documents and one test's input only, gave the same figures in 22.1 minutes. emeladder is signed off (SIGNOFF PASS). msb_array stays open on one row that signoff judges on the schematic while the bias mirror in its bench has no layout, listed in `signoff/pending` with the parts of the plan not built yet. The datasheet, `doc/datasheet.rst`, gives every row at every corner.
 
 | Row | Limit | Figure | Worst corner | Source | State |
 |---|---|---|---|---|---|
