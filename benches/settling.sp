@@ -10,7 +10,10 @@ Vvddd VDDD 0 PWL(0 0 10u {vddd})
 Xiref IREF 0 iref_source
 Vload load_drive 0 1.5
 Xload IOUT load_drive 0 pin_load
-Xdut VDD VDDD 0 IREF IOUT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 UPDATE RST_N emeladder
+Xdut VDD VDDD 0 IREF IOUT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 UPDATE RST_N EN emeladder
+
+* EN tied high through 1 kOhm, so it follows VDDD
+Ren VDDD EN 1k
 
 .option method=gear reltol=1e-4
 .save v(IOUT)

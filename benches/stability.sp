@@ -9,7 +9,7 @@ Xiref IREF 0 iref_source
 .param pin=0.8 drive=0.8
 Vload load_drive 0 {drive}
 Xload IOUT load_drive 0 pin_load
-Xdut VDD VDDD 0 IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6 OPOUT GATE emeladder_loop
+Xdut VDD VDDD 0 IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6 OPOUT GATE VDDD emeladder_loop
 
 * double injection at the break (voltage in series, current into the op-amp side)
 Vprobe GATE OPOUT dc 0 ac 0

@@ -17,7 +17,7 @@ OPAMP_COPIES = 40
 # a static trim current is read through the sensor path's bandwidth; 1 MHz is printed too
 NOISE_BAND = (1.0, 1e4)
 WIDE_BAND = (1.0, 1e6)
-CORE_PORTS = "VDD VDDD 0 IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6"
+CORE_PORTS = "VDD VDDD 0 IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6 VDDD"
 
 
 OPAMP_PARAMETERS = ("delvto", "factuo", "l", "w")
@@ -231,7 +231,7 @@ def bias_lines(title, header, netlist):
         "Vvdd VDD 0 {vdd}",
         "Vvddd VDDD 0 {vddd}",
         "Xiref IREF 0 iref_source",
-        "Xbias VDD 0 IREF VBN VBC VBP XR VCS bias_mirror",
+        "Xbias VDD 0 IREF VBN VBC VBP XR VCS 0 VDD bias_mirror",
     ]
 
 
@@ -276,7 +276,7 @@ def cells_deck(header, netlist):
         lines += [f"Ffeed_{state} TOP_{state} 0 Vfeed -1",
                   f"Xladder_{state} VDD 0 TOP_{state} " + " ".join(f"L{bit}_{state}" for bit in range(model.LADDER_BITS))
                   + " DUMPB rr_ladder"]
-        lines += [f"Xleg{bit}_{state} VDD VDDD 0 {legs} L{bit}_{state} NODE DUMPB steer_leg"
+        lines += [f"Xleg{bit}_{state} VDD VDDD 0 {legs} L{bit}_{state} NODE DUMPB 0 VDD 0 steer_leg"
                   for bit in range(model.LADDER_BITS)]
 
     control = [
@@ -547,7 +547,7 @@ def noise_deck(header, netlist):
         "Vsense_ladder NODE_HELD NODE 0",
         "Xladder VDD 0 LF " + " ".join(f"L{bit}" for bit in range(model.LADDER_BITS)) + " DUMPB rr_ladder",
     ]
-    lines += [f"Xleg{bit} VDD VDDD 0 LEGS L{bit} NODE DUMPB steer_leg" for bit in range(model.LADDER_BITS)]
+    lines += [f"Xleg{bit} VDD VDDD 0 LEGS L{bit} NODE DUMPB 0 VDD 0 steer_leg" for bit in range(model.LADDER_BITS)]
     lines += [
         "",
         "* both sense currents as one voltage, 1 V per A",

@@ -5,7 +5,7 @@ Vvdd VDD 0 {vdd}
 Vvddd VDDD 0 {vddd}
 Xiref IREF 0 iref_source
 
-Xbias VDD 0 IREF VBN VBC VBP XR VCS bias_mirror
+Xbias VDD 0 IREF VBN VBC VBP XR VCS 0 VDD bias_mirror
 Xarray 0 VBN VBC COM1 COM2 COM3 COM4 COM5 COM6 COM7 LF msb_array
 
 * seven branches switched together from the dump at VDD to the output
@@ -17,13 +17,13 @@ Rin4 STEP IN4 1k
 Rin5 STEP IN5 1k
 Rin6 STEP IN6 1k
 Rin7 STEP IN7 1k
-Xsteer1 VDD VDDD 0 IN1 COM1 OUT VDD VCS steer_branch
-Xsteer2 VDD VDDD 0 IN2 COM2 OUT VDD VCS steer_branch
-Xsteer3 VDD VDDD 0 IN3 COM3 OUT VDD VCS steer_branch
-Xsteer4 VDD VDDD 0 IN4 COM4 OUT VDD VCS steer_branch
-Xsteer5 VDD VDDD 0 IN5 COM5 OUT VDD VCS steer_branch
-Xsteer6 VDD VDDD 0 IN6 COM6 OUT VDD VCS steer_branch
-Xsteer7 VDD VDDD 0 IN7 COM7 OUT VDD VCS steer_branch
+Xsteer1 VDD VDDD 0 IN1 COM1 OUT VDD VCS 0 0 steer_branch
+Xsteer2 VDD VDDD 0 IN2 COM2 OUT VDD VCS 0 0 steer_branch
+Xsteer3 VDD VDDD 0 IN3 COM3 OUT VDD VCS 0 0 steer_branch
+Xsteer4 VDD VDDD 0 IN4 COM4 OUT VDD VCS 0 0 steer_branch
+Xsteer5 VDD VDDD 0 IN5 COM5 OUT VDD VCS 0 0 steer_branch
+Xsteer6 VDD VDDD 0 IN6 COM6 OUT VDD VCS 0 0 steer_branch
+Xsteer7 VDD VDDD 0 IN7 COM7 OUT VDD VCS 0 0 steer_branch
 Vout OUT 0 1.5
 
 * ladder feed held near its top-node level

@@ -6,17 +6,17 @@ Vvdd VDD 0 PWL(0 0 10u {vdd})
 Vvddd VDDD 0 PWL(0 0 10u {vddd})
 Xiref IREF 0 iref_source
 
-Xbias VDD 0 IREF VBN VBC VBP XR VCS bias_mirror
+Xbias VDD 0 IREF VBN VBC VBP XR VCS 0 VDD bias_mirror
 Xarray 0 VBN VBC T1 T2 T3 T4 T5 T6 T7 LF msb_array
 
 * branches steered to their dump at VDD, as at code 0, and the output pin at 0.8 V
-Xsteer1 VDD VDDD 0 0 T1 PIN VDD VCS steer_branch
-Xsteer2 VDD VDDD 0 0 T2 PIN VDD VCS steer_branch
-Xsteer3 VDD VDDD 0 0 T3 PIN VDD VCS steer_branch
-Xsteer4 VDD VDDD 0 0 T4 PIN VDD VCS steer_branch
-Xsteer5 VDD VDDD 0 0 T5 PIN VDD VCS steer_branch
-Xsteer6 VDD VDDD 0 0 T6 PIN VDD VCS steer_branch
-Xsteer7 VDD VDDD 0 0 T7 PIN VDD VCS steer_branch
+Xsteer1 VDD VDDD 0 0 T1 PIN VDD VCS 0 0 steer_branch
+Xsteer2 VDD VDDD 0 0 T2 PIN VDD VCS 0 0 steer_branch
+Xsteer3 VDD VDDD 0 0 T3 PIN VDD VCS 0 0 steer_branch
+Xsteer4 VDD VDDD 0 0 T4 PIN VDD VCS 0 0 steer_branch
+Xsteer5 VDD VDDD 0 0 T5 PIN VDD VCS 0 0 steer_branch
+Xsteer6 VDD VDDD 0 0 T6 PIN VDD VCS 0 0 steer_branch
+Xsteer7 VDD VDDD 0 0 T7 PIN VDD VCS 0 0 steer_branch
 Xload PIN DRIVE 0 pin_load
 Vdrive DRIVE 0 0.8
 

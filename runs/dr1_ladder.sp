@@ -4,13 +4,13 @@ Vddd vddd 0 {vddd}
 
 * steer every leg to NODE
 Xladder vdd 0 top l0 l1 l2 l3 l4 l5 l6 dumpbus rr_ladder
-Xleg0 vdd vddd 0 bit l0 out0 dumpbus steer_leg
-Xleg1 vdd vddd 0 bit l1 out1 dumpbus steer_leg
-Xleg2 vdd vddd 0 bit l2 out2 dumpbus steer_leg
-Xleg3 vdd vddd 0 bit l3 out3 dumpbus steer_leg
-Xleg4 vdd vddd 0 bit l4 out4 dumpbus steer_leg
-Xleg5 vdd vddd 0 bit l5 out5 dumpbus steer_leg
-Xleg6 vdd vddd 0 bit l6 out6 dumpbus steer_leg
+Xleg0 vdd vddd 0 bit l0 out0 dumpbus 0 VDD 0 steer_leg
+Xleg1 vdd vddd 0 bit l1 out1 dumpbus 0 VDD 0 steer_leg
+Xleg2 vdd vddd 0 bit l2 out2 dumpbus 0 VDD 0 steer_leg
+Xleg3 vdd vddd 0 bit l3 out3 dumpbus 0 VDD 0 steer_leg
+Xleg4 vdd vddd 0 bit l4 out4 dumpbus 0 VDD 0 steer_leg
+Xleg5 vdd vddd 0 bit l5 out5 dumpbus 0 VDD 0 steer_leg
+Xleg6 vdd vddd 0 bit l6 out6 dumpbus 0 VDD 0 steer_leg
 Vbit bit 0 {vddd}
 
 * read each leg between its OUT and NODE

@@ -35,64 +35,64 @@ Xamp20 VDD 0 VBP CM OUT20 OUT20 opamp
 * 20 output stages with NODE held at 0.7 V and the pin at 1.5 V
 Vgate GATE 0 1.45
 Vxr XR 0 0.43
-Xout1 VDD 0 VBP VBN XR GATE NODE1 DUMP1 IOUT1 VCS out_stage
+Xout1 VDD 0 VBP VBN XR GATE NODE1 DUMP1 IOUT1 VCS 0 0 VDD out_stage
 Vnode1 NODE1 0 0.7
 Viout1 IOUT1 0 1.5
-Xout2 VDD 0 VBP VBN XR GATE NODE2 DUMP2 IOUT2 VCS out_stage
+Xout2 VDD 0 VBP VBN XR GATE NODE2 DUMP2 IOUT2 VCS 0 0 VDD out_stage
 Vnode2 NODE2 0 0.7
 Viout2 IOUT2 0 1.5
-Xout3 VDD 0 VBP VBN XR GATE NODE3 DUMP3 IOUT3 VCS out_stage
+Xout3 VDD 0 VBP VBN XR GATE NODE3 DUMP3 IOUT3 VCS 0 0 VDD out_stage
 Vnode3 NODE3 0 0.7
 Viout3 IOUT3 0 1.5
-Xout4 VDD 0 VBP VBN XR GATE NODE4 DUMP4 IOUT4 VCS out_stage
+Xout4 VDD 0 VBP VBN XR GATE NODE4 DUMP4 IOUT4 VCS 0 0 VDD out_stage
 Vnode4 NODE4 0 0.7
 Viout4 IOUT4 0 1.5
-Xout5 VDD 0 VBP VBN XR GATE NODE5 DUMP5 IOUT5 VCS out_stage
+Xout5 VDD 0 VBP VBN XR GATE NODE5 DUMP5 IOUT5 VCS 0 0 VDD out_stage
 Vnode5 NODE5 0 0.7
 Viout5 IOUT5 0 1.5
-Xout6 VDD 0 VBP VBN XR GATE NODE6 DUMP6 IOUT6 VCS out_stage
+Xout6 VDD 0 VBP VBN XR GATE NODE6 DUMP6 IOUT6 VCS 0 0 VDD out_stage
 Vnode6 NODE6 0 0.7
 Viout6 IOUT6 0 1.5
-Xout7 VDD 0 VBP VBN XR GATE NODE7 DUMP7 IOUT7 VCS out_stage
+Xout7 VDD 0 VBP VBN XR GATE NODE7 DUMP7 IOUT7 VCS 0 0 VDD out_stage
 Vnode7 NODE7 0 0.7
 Viout7 IOUT7 0 1.5
-Xout8 VDD 0 VBP VBN XR GATE NODE8 DUMP8 IOUT8 VCS out_stage
+Xout8 VDD 0 VBP VBN XR GATE NODE8 DUMP8 IOUT8 VCS 0 0 VDD out_stage
 Vnode8 NODE8 0 0.7
 Viout8 IOUT8 0 1.5
-Xout9 VDD 0 VBP VBN XR GATE NODE9 DUMP9 IOUT9 VCS out_stage
+Xout9 VDD 0 VBP VBN XR GATE NODE9 DUMP9 IOUT9 VCS 0 0 VDD out_stage
 Vnode9 NODE9 0 0.7
 Viout9 IOUT9 0 1.5
-Xout10 VDD 0 VBP VBN XR GATE NODE10 DUMP10 IOUT10 VCS out_stage
+Xout10 VDD 0 VBP VBN XR GATE NODE10 DUMP10 IOUT10 VCS 0 0 VDD out_stage
 Vnode10 NODE10 0 0.7
 Viout10 IOUT10 0 1.5
-Xout11 VDD 0 VBP VBN XR GATE NODE11 DUMP11 IOUT11 VCS out_stage
+Xout11 VDD 0 VBP VBN XR GATE NODE11 DUMP11 IOUT11 VCS 0 0 VDD out_stage
 Vnode11 NODE11 0 0.7
 Viout11 IOUT11 0 1.5
-Xout12 VDD 0 VBP VBN XR GATE NODE12 DUMP12 IOUT12 VCS out_stage
+Xout12 VDD 0 VBP VBN XR GATE NODE12 DUMP12 IOUT12 VCS 0 0 VDD out_stage
 Vnode12 NODE12 0 0.7
 Viout12 IOUT12 0 1.5
-Xout13 VDD 0 VBP VBN XR GATE NODE13 DUMP13 IOUT13 VCS out_stage
+Xout13 VDD 0 VBP VBN XR GATE NODE13 DUMP13 IOUT13 VCS 0 0 VDD out_stage
 Vnode13 NODE13 0 0.7
 Viout13 IOUT13 0 1.5
-Xout14 VDD 0 VBP VBN XR GATE NODE14 DUMP14 IOUT14 VCS out_stage
+Xout14 VDD 0 VBP VBN XR GATE NODE14 DUMP14 IOUT14 VCS 0 0 VDD out_stage
 Vnode14 NODE14 0 0.7
 Viout14 IOUT14 0 1.5
-Xout15 VDD 0 VBP VBN XR GATE NODE15 DUMP15 IOUT15 VCS out_stage
+Xout15 VDD 0 VBP VBN XR GATE NODE15 DUMP15 IOUT15 VCS 0 0 VDD out_stage
 Vnode15 NODE15 0 0.7
 Viout15 IOUT15 0 1.5
-Xout16 VDD 0 VBP VBN XR GATE NODE16 DUMP16 IOUT16 VCS out_stage
+Xout16 VDD 0 VBP VBN XR GATE NODE16 DUMP16 IOUT16 VCS 0 0 VDD out_stage
 Vnode16 NODE16 0 0.7
 Viout16 IOUT16 0 1.5
-Xout17 VDD 0 VBP VBN XR GATE NODE17 DUMP17 IOUT17 VCS out_stage
+Xout17 VDD 0 VBP VBN XR GATE NODE17 DUMP17 IOUT17 VCS 0 0 VDD out_stage
 Vnode17 NODE17 0 0.7
 Viout17 IOUT17 0 1.5
-Xout18 VDD 0 VBP VBN XR GATE NODE18 DUMP18 IOUT18 VCS out_stage
+Xout18 VDD 0 VBP VBN XR GATE NODE18 DUMP18 IOUT18 VCS 0 0 VDD out_stage
 Vnode18 NODE18 0 0.7
 Viout18 IOUT18 0 1.5
-Xout19 VDD 0 VBP VBN XR GATE NODE19 DUMP19 IOUT19 VCS out_stage
+Xout19 VDD 0 VBP VBN XR GATE NODE19 DUMP19 IOUT19 VCS 0 0 VDD out_stage
 Vnode19 NODE19 0 0.7
 Viout19 IOUT19 0 1.5
-Xout20 VDD 0 VBP VBN XR GATE NODE20 DUMP20 IOUT20 VCS out_stage
+Xout20 VDD 0 VBP VBN XR GATE NODE20 DUMP20 IOUT20 VCS 0 0 VDD out_stage
 Vnode20 NODE20 0 0.7
 Viout20 IOUT20 0 1.5
 

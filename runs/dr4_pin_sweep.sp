@@ -6,7 +6,7 @@ emeladder pin sweep below the compliance range at full scale
 Vvdd VDD 0 {vdd}
 Vvddd VDDD 0 {vddd}
 Xiref IREF 0 iref_source
-Xdut VDD VDDD 0 IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6 emeladder_core
+Xdut VDD VDDD 0 IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6 VDDD emeladder_core
 
 * load source placed so that the pin sits at v(pin_target) for the current in v(expected)
 Vpin pin_target 0 0.8

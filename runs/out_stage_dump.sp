@@ -5,8 +5,8 @@ Output stage DUMP holder, dumped-current range and load step
 Vvdd VDD 0 {vdd}
 Vstage STAGE_VDD 0 {vdd}
 Xiref IREF 0 iref_source
-Xbias VDD 0 IREF VBN VBC VBP XR VCS bias_mirror
-Xdut STAGE_VDD 0 VBP VBN XR GATE NODE DUMP IOUT VCS out_stage
+Xbias VDD 0 IREF VBN VBC VBP XR VCS 0 VDD bias_mirror
+Xdut STAGE_VDD 0 VBP VBN XR GATE NODE DUMP IOUT VCS 0 0 VDD out_stage
 
 * core levels at ladder code 0 with the pin at 0.8 V
 Vgate GATE 0 1.25

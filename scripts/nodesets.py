@@ -13,11 +13,26 @@ LATCH_NETS = {
     "steer_branch": {
         "inb": "vddd*(1-{b})", "q": "vdd*{b}", "qb": "vdd*(1-{b})",
         "gon": "vdd*{b}", "gdump": "vdd*(1-{b})", "sgon": "vdd*{b}", "sgdump": "vdd*(1-{b})",
+        "sgon2": "vdd*{b}", "sgdump2": "vdd*(1-{b})",
     },
     "steer_leg": {
         "inb": "vddd*(1-{b})", "q": "vdd*{b}", "qb": "vdd*(1-{b})",
         "gon": "vdd*{b}", "gdump": "vdd*(1-{b})", "ngon": "vdd*{b}", "bgon": "vdd*(1-{b})",
         "ngdump": "vdd*(1-{b})", "bgdump": "vdd*{b}", "sgon": "0", "sgdump": "0",
+        "pgon": "vdd*{b}", "sgdump2": "0",
+    },
+}
+
+# power-down logic and the OFF lines, at their levels with EN high, VDDD and the bias present
+POWER_NETS = {
+    "power_control": {
+        "enb": "0", "el": "vdd", "elb": "0", "db": "0", "dbb": "vdd", "bb": "0", "bbb": "vdd",
+        "off0": "0", "n1": "0", "n2": "0", "s1": "vdd", "d1": "0", "d1b": "vdd", "s2": "vdd", "d2": "0",
+        "d2b": "vdd", "tc": "0", "tcb": "vdd", "tcc": "0", "tc2": "0", "tc2b": "vdd", "tc2c": "0",
+    },
+    "emeladder_loop": {
+        "off": "0", "on": "vdd", "dlo": "0", "ok_r": "vdd", "off_g": "0", "off_h": "0", "off_b": "0",
+        "ok_b": "vdd",
     },
 }
 
@@ -103,7 +118,12 @@ def main():
         # bus nets can't be named in a vector, so they are left free
         if cell in FREE_CELLS or "[" in net:
             continue
-        if cell in LATCH_NETS and net in LATCH_NETS[cell]:
+        if cell in POWER_NETS and net in POWER_NETS[cell]:
+            fixed.append((name, POWER_NETS[cell][net]))
+        elif cell == "power_control":
+            # its pull-up stacks and inner gate nodes solve quickly from the fixed logic levels
+            continue
+        elif cell in LATCH_NETS and net in LATCH_NETS[cell]:
             bit = switch_parameter(bindings["in"])
             fixed.append((name, LATCH_NETS[cell][net].format(b=bit)))
         else:

@@ -1,12 +1,12 @@
 * emeladder IP top
 
-.subckt emeladder VDD VDDD VSS IREF IOUT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 UPDATE RST_N
+.subckt emeladder VDD VDDD VSS IREF IOUT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 UPDATE RST_N EN
 
 * update register and decoder at VDDD
 Xlogic D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 UPDATE RST_N T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6 VDDD VSS emeladder_logic
 
 * analog core
-Xcore VDD VDDD VSS IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6 emeladder_core
+Xcore VDD VDDD VSS IREF IOUT T1 T2 T3 T4 T5 T6 T7 B0 B1 B2 B3 B4 B5 B6 EN emeladder_core
 
 * estimated wire loads of the switch lines, logic to steering cells
 Cw_t1 T1 VSS 20f
