@@ -13,6 +13,9 @@ C {opin.sym} -380 -440 0 0 {name=p5 lab=VBC}
 C {opin.sym} -380 -410 0 0 {name=p6 lab=VBP}
 C {opin.sym} -380 -380 0 0 {name=p7 lab=XR}
 C {opin.sym} -380 -350 0 0 {name=p50 lab=VCS}
+C {ipin.sym} -400 -320 0 0 {name=p70 lab=OFF_B}
+C {ipin.sym} -400 -290 0 0 {name=p71 lab=OK_B}
+T {power-down: OFF_B high, OK_B low, both VDD-level from power_control} -400 -610 0 0 0.2 0.2 {}
 
 T {reference leg, 10 uA} -60 -480 0 0 0.3 0.3 {}
 N 20 -370 20 -330 {lab=IREF}
@@ -62,25 +65,33 @@ N 560 -250 620 -250 {lab=VBP}
 N 620 -270 620 -250 {lab=VBP}
 N 620 -250 620 -230 {lab=VBP}
 C {lab_pin.sym} 560 -270 0 0 {name=p19 lab=VBP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -200 0 0 {name=MCP l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -200 0 0 {name=p20 lab=IREF}
-C {lab_pin.sym} 620 -200 0 1 {name=p21 lab=VSS}
-N 620 -170 620 -140 {lab=XP}
-N 620 -140 620 -110 {lab=XP}
-C {lab_pin.sym} 620 -140 0 1 {name=p22 lab=XP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -80 0 0 {name=MP l=8u w=5u ng=1 m=25 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -80 0 0 {name=p23 lab=VBN}
-C {lab_pin.sym} 620 -80 0 1 {name=p24 lab=VSS}
-N 620 -50 620 -30 {lab=SP}
-N 620 -30 620 -10 {lab=SP}
-N 620 -30 700 -30 {lab=SP}
-N 700 -30 700 -10 {lab=SP}
-C {lab_pin.sym} 660 -30 3 0 {name=p25 lab=SP}
-C {sg13g2_pr/rppd.sym} 620 20 0 0 {name=RP1 w=2e-6 l=296.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 700 20 0 0 {name=RP2 w=2e-6 l=296.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 620 50 0 1 {name=p26 lab=VSS}
-C {lab_pin.sym} 700 50 0 1 {name=p27 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -200 0 0 {name=MVS l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -200 0 0 {name=p72 lab=OK_B}
+C {lab_pin.sym} 620 -200 0 1 {name=p73 lab=VSS}
+N 620 -170 620 -150 {lab=CPD}
+N 620 -150 620 -130 {lab=CPD}
+C {lab_pin.sym} 620 -150 0 1 {name=p74 lab=CPD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -100 0 0 {name=MCP l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -100 0 0 {name=p20 lab=IREF}
+C {lab_pin.sym} 620 -100 0 1 {name=p21 lab=VSS}
+N 620 -70 620 -40 {lab=XP}
+N 620 -40 620 -10 {lab=XP}
+C {lab_pin.sym} 620 -40 0 1 {name=p22 lab=XP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 20 0 0 {name=MP l=8u w=5u ng=1 m=25 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 20 0 0 {name=p23 lab=VBN}
+C {lab_pin.sym} 620 20 0 1 {name=p24 lab=VSS}
+N 620 50 620 70 {lab=SP}
+N 620 70 620 90 {lab=SP}
+N 620 70 700 70 {lab=SP}
+N 700 70 700 90 {lab=SP}
+C {lab_pin.sym} 660 70 3 0 {name=p25 lab=SP}
+C {sg13g2_pr/rppd.sym} 620 120 0 0 {name=RP1 w=2e-6 l=296.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 120 0 0 {name=RP2 w=2e-6 l=296.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 150 0 1 {name=p26 lab=VSS}
+C {lab_pin.sym} 700 150 0 1 {name=p27 lab=VSS}
 T {2.5 uA a diode unit} 640 -320 0 0 0.2 0.2 {}
+T {4u/0.45u: carries the leg's 10 uA as a cascode,} 640 -225 0 0 0.2 0.2 {}
+T {opens the leg in power-down} 640 -200 0 0 0.2 0.2 {}
 
 T {VBC follower} 1080 -620 0 0 0.3 0.3 {}
 T {The steering kick on VBC is restored from VDD, not from IREF, so it does not reach VBN.} 1080 -580 0 0 0.2 0.2 {}
@@ -129,10 +140,10 @@ C {lab_pin.sym} 1420 -170 0 1 {name=p41 lab=VSS}
 T {5 uA, two VBP units} 1240 -440 0 0 0.2 0.2 {}
 T {offset sigma 1.3 mV with the load} 1340 -320 0 0 0.2 0.2 {}
 T {array units as load} 1100 -130 0 0 0.2 0.2 {}
-T {21.6 pF takes the steering kick,} 1440 -210 0 0 0.2 0.2 {}
-T {and the 5 uA tail slews it slowly} 1440 -185 0 0 0.2 0.2 {}
-T {at power-up, so the branches give} 1440 -160 0 0 0.2 0.2 {}
-T {their gate charge to VBN gradually} 1440 -135 0 0 0.2 0.2 {}
+T {21.6 pF takes the steering kick,} 1380 -120 0 0 0.2 0.2 {}
+T {and the 5 uA tail slews it slowly} 1380 -95 0 0 0.2 0.2 {}
+T {at power-up, so the branches give} 1380 -70 0 0 0.2 0.2 {}
+T {their gate charge to VBN gradually} 1380 -45 0 0 0.2 0.2 {}
 
 T {switch cascode bias VCS} 1880 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -420 0 0 {name=MPS l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -172,3 +183,18 @@ T {0.6 uA, a quarter of a VBP diode unit} 1980 -440 0 0 0.2 0.2 {}
 T {three hv NMOS gate drops: 2.1 V hot and fast,} 1880 -40 0 0 0.2 0.2 {}
 T {2.9 V cold, tracking the switches' own threshold} 1880 -15 0 0 0.2 0.2 {}
 T {1 pF takes the steering kick through the cascodes' gates} 2100 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 -300 0 0 {name=MVU l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 -300 0 0 {name=p75 lab=OK_B}
+C {lab_pin.sym} 480 -330 0 1 {name=p76 lab=VDD}
+C {lab_pin.sym} 480 -300 0 1 {name=p77 lab=VDD}
+N 480 -270 480 -250 {lab=VBP}
+N 480 -250 560 -250 {lab=VBP}
+T {2u/0.45u: pulls VBP to VDD in power-down,} 330 -400 0 0 0.2 0.2 {}
+T {no current in use} 330 -375 0 0 0.2 0.2 {}
+N 1420 -250 1560 -250 {lab=VBC}
+N 1560 -250 1560 -230 {lab=VBC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 -200 0 0 {name=MVC l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -200 0 0 {name=p78 lab=OFF_B}
+C {lab_pin.sym} 1560 -200 0 1 {name=p79 lab=VSS}
+C {lab_pin.sym} 1560 -170 0 1 {name=p80 lab=VSS}
+T {2u/0.45u: holds VBC at VSS in power-down} 1580 -250 0 0 0.2 0.2 {}
