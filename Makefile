@@ -138,18 +138,25 @@ typical: all
 	signoff sim signoff/emeladder.toml function --corner tt --out build/typical | grep -E 'function|code'
 	grep -E '^code|max_error_pct|iref_peak_v' build/typical/spec/function/tt/run.log
 
-# msb_array layout, drawn by Magic from the placement table
+# drawn cells: msb_array from the placement table, bias_mirror from its own script
 PYTHON_EXE ?= $(PYTHON)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
-layout: build/layout/msb_array.gds build/layout/msb_array_rules.log build/layout/msb_array_leads.log
+layout: build/layout/msb_array.gds build/layout/msb_array_rules.log build/layout/msb_array_leads.log \
+	build/layout/bias_mirror.gds build/layout/bias_mirror_rules.log
 
 build/layout/msb_array.gds: layout/msb_array.tcl layout/placement.csv layout/extblock.py
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/msb_array.tcl > build/layout/magic.log 2>&1 || (tail build/layout/magic.log; exit 1)
+	$(MAGIC) layout/msb_array.tcl > build/layout/magic.log 2>&1 || (tail build/layout/magic.log; exit 1)
 	$(PYTHON_EXE) layout/extblock.py build/layout/msb_array_magic.gds $@
 
+build/layout/bias_mirror.gds: layout/bias_mirror.tcl layout/extblock.py
+	@mkdir -p build/layout
+	$(MAGIC) layout/bias_mirror.tcl > build/layout/bias_mirror_magic.log 2>&1 || (tail build/layout/bias_mirror_magic.log; exit 1)
+	$(PYTHON_EXE) layout/extblock.py build/layout/bias_mirror_magic.gds $@
+
 # latch-up tie distance and wide-line spacing, measured apart from the kit's deck
-build/layout/msb_array_rules.log: build/layout/msb_array.gds scripts/layout_rules.py
+build/layout/%_rules.log: build/layout/%.gds scripts/layout_rules.py
 	$(PYTHON) scripts/layout_rules.py $< > $@.part || (cat $@.part; exit 1)
 	mv $@.part $@
 
