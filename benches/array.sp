@@ -3,7 +3,8 @@ msb_array branch match: each thermometer branch against the ladder feed, every o
 
 Vvdd VDD 0 {vdd}
 Xiref IREF 0 iref_source
-Xbias VDD 0 IREF VBN VBC VBP XR VCS bias_mirror
+* power-down released: OFF_B low, OK_B at VDD
+Xbias VDD 0 IREF VBN VBC VBP XR VCS 0 VDD bias_mirror
 Xarray 0 VBN VBC T1 T2 T3 T4 T5 T6 T7 LF msb_array
 
 * Each output reaches its hold level through a copy of the steering cell's switch
