@@ -15,6 +15,9 @@ C {iopin.sym} -600 -780 0 0 {name=p7 lab=NODE}
 C {iopin.sym} -600 -750 0 0 {name=p8 lab=DUMP}
 C {iopin.sym} -600 -720 0 0 {name=p9 lab=IOUT}
 C {ipin.sym} -600 -690 0 0 {name=p90 lab=VCS}
+C {ipin.sym} -600 -660 0 0 {name=p95 lab=OFF_G}
+C {ipin.sym} -600 -630 0 0 {name=p96 lab=OFF_H}
+C {ipin.sym} -600 -600 0 0 {name=p97 lab=OK_R}
 
 T {regulated cascode, keep-alive sink} -260 -1040 0 0 0.3 0.3 {}
 N -180 -940 -180 -910 {lab=IOUT}
@@ -25,7 +28,15 @@ C {lab_pin.sym} -180 -880 0 1 {name=p92 lab=VSS}
 N -180 -850 -180 -830 {lab=RCD}
 C {lab_pin.sym} -180 -840 0 0 {name=p93 lab=RCD}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 -800 0 0 {name=MRC l=1u w=240u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -220 -800 0 0 {name=p11 lab=GATE}
+C {lab_pin.sym} -380 -800 0 0 {name=p11 lab=GATE}
+N -380 -800 -300 -800 {lab=GATE}
+N -300 -800 -220 -800 {lab=GATE}
+N -300 -800 -300 -770 {lab=GATE}
+C {sg13g2_pr/sg13_hv_nmos.sym} -320 -740 0 0 {name=MGD l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -340 -740 0 0 {name=p98 lab=OFF_G}
+C {lab_pin.sym} -300 -740 0 1 {name=p99 lab=VSS}
+C {lab_pin.sym} -300 -710 0 1 {name=p100 lab=VSS}
+T {MGD holds GATE at VSS in OFF, so MRC isolates IOUT} -600 -540 0 0 0.2 0.2 {}
 C {lab_pin.sym} -180 -800 0 1 {name=p12 lab=VSS}
 N -180 -770 -180 -740 {lab=NODE}
 N -180 -740 -180 -710 {lab=NODE}
@@ -61,9 +72,15 @@ N 260 -800 200 -800 {lab=PD}
 N 200 -800 200 -670 {lab=PD}
 N 200 -670 300 -670 {lab=PD}
 C {lab_pin.sym} 200 -670 0 0 {name=p65 lab=PD}
-N 300 -670 600 -670 {lab=PD}
-N 600 -670 600 -800 {lab=PD}
-N 600 -800 660 -800 {lab=PD}
+N 300 -670 500 -670 {lab=PD}
+N 500 -670 640 -670 {lab=PD}
+N 640 -670 640 -800 {lab=PD}
+N 640 -800 660 -800 {lab=PD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 -760 0 1 {name=MPU l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 -760 0 1 {name=p101 lab=OK_R}
+C {lab_pin.sym} 500 -790 0 0 {name=p102 lab=VDD}
+C {lab_pin.sym} 500 -760 0 0 {name=p103 lab=VDD}
+N 500 -730 500 -670 {lab=PD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 280 -620 0 0 {name=MKC l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -620 0 0 {name=p21 lab=GATE}
 C {lab_pin.sym} 300 -620 0 1 {name=p22 lab=VSS}
@@ -95,6 +112,8 @@ T {diode cascode} 340 -745 0 0 0.2 0.2 {}
 T {half of MRC, holds KRD near NODE} 340 -640 0 0 0.2 0.2 {}
 T {as the keep-alive sink} 340 -560 0 0 0.2 0.2 {}
 T {output cascode} 740 -745 0 0 0.2 0.2 {}
+T {MPU and MCU hold PD and VCP at VDD in OFF, so the return sources nothing} 180 -400 0 0 0.2 0.2 {}
+T {OK_R comes back last, once DUMP has its level} 180 -375 0 0 0.2 0.2 {}
 
 T {return cascode bias} 1000 -1080 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1100 -960 0 0 {name=RB1 w=0.5e-6 l=650e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -108,19 +127,33 @@ N 1040 -880 1040 -830 {lab=VCP}
 N 1040 -830 1100 -830 {lab=VCP}
 N 1100 -850 1100 -830 {lab=VCP}
 N 1100 -830 1100 -810 {lab=VCP}
-C {lab_pin.sym} 1040 -830 0 0 {name=p33 lab=VCP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -780 0 0 {name=MBB l=8u w=5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -780 0 0 {name=p34 lab=VBN}
-C {lab_pin.sym} 1100 -780 0 1 {name=p35 lab=VSS}
-N 1100 -750 1100 -730 {lab=BBS}
-C {lab_pin.sym} 1100 -730 0 0 {name=p70 lab=BBS}
-C {sg13g2_pr/rppd.sym} 1100 -700 0 0 {name=RBB w=1e-6 l=461.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 -670 0 1 {name=p36 lab=VSS}
+N 980 -830 1040 -830 {lab=VCP}
+C {lab_pin.sym} 980 -830 0 0 {name=p33 lab=VCP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 -900 0 0 {name=MCU l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 940 -900 0 0 {name=p104 lab=OK_R}
+C {lab_pin.sym} 980 -930 0 1 {name=p105 lab=VDD}
+C {lab_pin.sym} 980 -900 0 1 {name=p106 lab=VDD}
+N 980 -870 980 -830 {lab=VCP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -780 0 0 {name=MBS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 -780 0 0 {name=p107 lab=OK_R}
+C {lab_pin.sym} 1100 -780 0 1 {name=p108 lab=VSS}
+N 1100 -750 1100 -740 {lab=BBD}
+N 1100 -740 1100 -730 {lab=BBD}
+C {lab_pin.sym} 1100 -740 0 0 {name=p109 lab=BBD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -700 0 0 {name=MBB l=8u w=5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 -700 0 0 {name=p34 lab=VBN}
+C {lab_pin.sym} 1100 -700 0 1 {name=p35 lab=VSS}
+N 1100 -670 1100 -650 {lab=BBS}
+C {lab_pin.sym} 1100 -650 0 0 {name=p70 lab=BBS}
+C {sg13g2_pr/rppd.sym} 1100 -620 0 0 {name=RBB w=1e-6 l=461.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 -590 0 1 {name=p36 lab=VSS}
 T {MCO at its own current density and body bias, so} 1140 -900 0 0 0.2 0.2 {}
 T {CPO sits one RB1 drop (0.5 V) below VDD at every corner} 1140 -875 0 0 0.2 0.2 {}
 T {330 kOhm, narrow: its match does not matter} 1140 -970 0 0 0.2 0.2 {}
-T {four units, 1.6 uA} 1140 -805 0 0 0.2 0.2 {}
-T {15 kOhm x 32 / 4} 1120 -710 0 0 0.2 0.2 {}
+T {MBS opens this leg in OFF: MBB is gated by VBN, which stays alive,} 1140 -800 0 0 0.2 0.2 {}
+T {and would draw 1.6 uA through MCU out of VDD} 1140 -780 0 0 0.2 0.2 {}
+T {four units, 1.6 uA} 1140 -725 0 0 0.2 0.2 {}
+T {15 kOhm x 32 / 4} 1120 -630 0 0 0.2 0.2 {}
 
 T {DUMP holder} 1520 -980 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -880 0 0 {name=MT l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -173,7 +206,13 @@ N 2200 -740 2200 -670 {lab=G2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2180 -640 0 0 {name=MN2 l=8u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2200 -640 0 1 {name=p51 lab=VSS}
 C {lab_pin.sym} 2200 -610 0 1 {name=p52 lab=VSS}
-N 2200 -740 2360 -740 {lab=G2}
+N 2200 -740 2320 -740 {lab=G2}
+N 2320 -740 2360 -740 {lab=G2}
+N 2320 -740 2320 -710 {lab=G2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -680 0 0 {name=MHD l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 -680 0 0 {name=p110 lab=OFF_H}
+C {lab_pin.sym} 2320 -680 0 1 {name=p111 lab=VSS}
+C {lab_pin.sym} 2320 -650 0 1 {name=p112 lab=VSS}
 C {lab_pin.sym} 2200 -740 0 1 {name=p75 lab=G2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2380 -740 0 0 {name=MF l=1u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 -770 0 1 {name=p53 lab=VDD}
@@ -217,6 +256,7 @@ T {four ladder units at 3.2 uA drop 12.8 uA x R} 2520 -610 0 0 0.2 0.2 {}
 T {eight branch units, drains held at XR.} 2460 -505 0 0 0.2 0.2 {}
 T {3.2 uA rather than 1.6 uA adds to the follower's} 2460 -485 0 0 0.2 0.2 {}
 T {gm at code 127.} 2460 -465 0 0 0.2 0.2 {}
+T {MHD holds G2 at VSS in OFF, so MF sources nothing into DUMP} 1520 -270 0 0 0.2 0.2 {}
 T {15 kOhm x 32 / 8} 2440 -410 0 0 0.2 0.2 {}
 T {The loop holds LOW at XR, so DUMP sits one ladder drop (12.8 uA x R) above the branch unit drains} 1520 -320 0 0 0.2 0.2 {}
 T {whatever the ladder dumps (0.1 uA to 12.8 uA). XR reaches gates only, because it is the reference leg's own unit drain.} 1520 -295 0 0 0.2 0.2 {}
