@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 PYTHON ?= python3
-CELLS := bias_mirror msb_array steer_branch steer_leg rr_ladder opamp out_stage
+CELLS := bias_mirror msb_array steer_branch steer_leg rr_ladder opamp out_stage power_control
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
