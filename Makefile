@@ -138,10 +138,11 @@ typical: all
 	signoff sim signoff/emeladder.toml function --corner tt --out build/typical | grep -E 'function|code'
 	grep -E '^code|max_error_pct|iref_peak_v' build/typical/spec/function/tt/run.log
 
-# msb_array layout, drawn by Magic from the placement table
+# drawn layouts: msb_array from its placement table, power_control from its device table
 PYTHON_EXE ?= $(PYTHON)
 .PHONY: layout
-layout: build/layout/msb_array.gds build/layout/msb_array_rules.log build/layout/msb_array_leads.log
+layout: build/layout/msb_array.gds build/layout/msb_array_rules.log build/layout/msb_array_leads.log \
+	build/layout/power_control.gds build/layout/power_control_rules.log
 
 build/layout/msb_array.gds: layout/msb_array.tcl layout/placement.csv layout/extblock.py
 	@mkdir -p build/layout
@@ -149,9 +150,15 @@ build/layout/msb_array.gds: layout/msb_array.tcl layout/placement.csv layout/ext
 	$(PYTHON_EXE) layout/extblock.py build/layout/msb_array_magic.gds $@
 
 # latch-up tie distance and wide-line spacing, measured apart from the kit's deck
-build/layout/msb_array_rules.log: build/layout/msb_array.gds scripts/layout_rules.py
+build/layout/%_rules.log: build/layout/%.gds scripts/layout_rules.py
 	$(PYTHON) scripts/layout_rules.py $< > $@.part || (cat $@.part; exit 1)
 	mv $@.part $@
+
+# power_control, drawn by Magic from its device table; it holds no rppd, so its GDS needs no EXTBlock
+build/layout/power_control.gds: layout/power_control.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/power_control.tcl \
+		> build/layout/power_control_magic.log 2>&1 || (tail build/layout/power_control_magic.log; exit 1)
 
 # resistance of every resistor lead and of the tail bar, from the drawn geometry and the kit's typical values
 build/layout/msb_array_leads.log: build/layout/msb_array.gds scripts/lead_resistance.py
