@@ -82,14 +82,14 @@ Run the tests (pytest, then the whole sign-off of both configurations, `signoff/
 
     make test
 
-`make` alone builds the leaf-cell netlists from their xschem schematics, the nodesets of the DC benches, the msb_array layout (with its own check of the latch-up tie distance and the wide-line spacing rules) and the update register mapped onto kit cells, all under `build/`. The schematics are the source. `scripts/nodesets.py` writes the nodesets from the netlists, and `benches/code_stimulus.py` types out the committed logic stimuli (`make stimuli`).
+`make` alone builds the leaf-cell netlists from their xschem schematics, the nodesets of the DC benches, the msb_array and power_control layouts (each with its own check of the latch-up tie distance and the wide-line spacing rules) and the update register mapped onto kit cells, all under `build/`. The schematics are the source. `scripts/nodesets.py` writes the nodesets from the netlists, and `benches/code_stimulus.py` types out the committed logic stimuli (`make stimuli`).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf-cell schematics |
-| `layout/` | the msb_array placement table and the Magic script that draws it |
+| `layout/` | the Magic scripts of the drawn cells, and the msb_array placement table |
 | `spice/` | the analog top `emeladder_core` (and `emeladder_loop`, the same core with its loop open) and the IP top `emeladder` |
 | `rtl/`, `synth/` | the update register and its synthesis script |
 | `benches/` | ngspice testbenches, one a figure |
