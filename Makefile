@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 PYTHON ?= python3
-CELLS := bias_mirror msb_array steer_branch steer_leg rr_ladder opamp out_stage
+CELLS := bias_mirror msb_array steer_branch steer_leg rr_ladder opamp out_stage power_control
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
@@ -138,12 +138,13 @@ typical: all
 	signoff sim signoff/emeladder.toml function --corner tt --out build/typical | grep -E 'function|code'
 	grep -E '^code|max_error_pct|iref_peak_v' build/typical/spec/function/tt/run.log
 
-# drawn cells: msb_array from the placement table, bias_mirror from its own script
+# drawn cells: msb_array from its placement table, bias_mirror and power_control from their own scripts
 PYTHON_EXE ?= $(PYTHON)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
 layout: build/layout/msb_array.gds build/layout/msb_array_rules.log build/layout/msb_array_leads.log \
-	build/layout/bias_mirror.gds build/layout/bias_mirror_rules.log
+	build/layout/bias_mirror.gds build/layout/bias_mirror_rules.log \
+	build/layout/power_control.gds build/layout/power_control_rules.log
 
 build/layout/msb_array.gds: layout/msb_array.tcl layout/placement.csv layout/extblock.py
 	@mkdir -p build/layout
@@ -159,6 +160,12 @@ build/layout/bias_mirror.gds: layout/bias_mirror.tcl layout/extblock.py
 build/layout/%_rules.log: build/layout/%.gds scripts/layout_rules.py
 	$(PYTHON) scripts/layout_rules.py $< > $@.part || (cat $@.part; exit 1)
 	mv $@.part $@
+
+# power_control, drawn by Magic from its device table; it holds no rppd, so its GDS needs no EXTBlock
+build/layout/power_control.gds: layout/power_control.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/power_control.tcl \
+		> build/layout/power_control_magic.log 2>&1 || (tail build/layout/power_control_magic.log; exit 1)
 
 # resistance of every resistor lead and of the tail bar, from the drawn geometry and the kit's typical values
 build/layout/msb_array_leads.log: build/layout/msb_array.gds scripts/lead_resistance.py
