@@ -287,15 +287,16 @@ for {set copy 1} {$copy <= 4} {incr copy} {
     mos MPD_$copy diode [expr {$x + 1.5 + 7.8 * $copy}] $pmos_base pmos VDD VBP VBP
 }
 tie n [expr {$x + 21.0}] $pmos_base 4 pmos VDD
-for {set copy 1} {$copy <= 2} {incr copy} {
+for {set copy 1} {$copy <= 4} {incr copy} {
     mos MT_$copy diode [expr {$x + 32.7 + 7.8 * $copy}] $pmos_base pmos VDD TAIL VBP
 }
 tie n [expr {$x + 44.4}] $pmos_base 4 pmos VDD
-mos MPS source [expr {$x + 57.3}] $pmos_base pmos VDD VCS VBP
-tie n [expr {$x + 63.8}] $pmos_base 4 pmos VDD
-rect nwell [expr {$x - 0.5}] [expr {$pmos_base - 0.6}] [expr {$x + 65.0}] [expr {$pmos_base + 5.5}]
+tie n [expr {$x + 60.0}] $pmos_base 4 pmos VDD
+mos MPS source [expr {$x + 72.9}] $pmos_base pmos VDD VCS VBP
+tie n [expr {$x + 79.4}] $pmos_base 4 pmos VDD
+rect nwell [expr {$x - 0.5}] [expr {$pmos_base - 0.6}] [expr {$x + 80.6}] [expr {$pmos_base + 5.5}]
 
-set x 95.0
+set x 110.6
 tie n [expr {$x + 1.0}] $pmos_base 10 pmos TAIL
 mos MIA input [expr {$x + 5.4}] $pmos_base pmos TAIL MIR IREF
 mos MIB input [expr {$x + 12.8}] $pmos_base pmos TAIL VBC VBC

@@ -2,9 +2,11 @@
 
 set gds build/layout/power_control.gds
 
-# Timer capacitor sides in um, as in the schematic's CT and CT2
+# Timer capacitor sides and sink widths in um, as in the schematic's CT, CT2, MTN and MTQ
 set timer_side 26
 set second_timer_side 37
+set timer_sink_width 2
+set second_sink_width 2
 
 # Round a coordinate to the 5 nm grid
 proc snap {value} { return [expr {round($value / 0.005) * 0.005}] }
@@ -76,7 +78,7 @@ proc place {def name x y} {
 }
 
 # Rows of devices, bottom to top, each a kind and its devices as name, w, l, drain, gate, source, body
-set rows {
+set rows [subst -nocommands -nobackslashes {
     {n {
         MNE   1   0.45 ENB  EN   VSS VSS
         MNL1  4   0.45 ELB  EN   VSS VSS
@@ -117,6 +119,7 @@ set rows {
         MNB2  1   0.45 OFF_B ON  VSS VSS
         MNB3  1   0.45 OFF_B D2B VSS VSS
         MNB4  1   0.45 OK_B OFF_B VSS VSS
+        MC3   15  15   VSS  OK_B VSS VSS
     }}
     {p {
         MPS1  0.5 10   S1   OFF0 VDD VDD
@@ -129,38 +132,40 @@ set rows {
         MPH2  2   0.45 OFF_H D1B HS  VDD
         MPB2  2   0.45 BS   ON   VDD VDD
         MPB3  2   0.45 OFF_B D2B BS  VDD
-        MPB4  2   0.45 OK_B OFF_B VDD VDD
+        MPB4  0.5 20   OK_B OFF_B VDD VDD
     }}
     {n {
-        MTR   1   0.45 TC   D1   VSS VSS
+        MTN   $timer_sink_width 8 TC VBN VSS VSS
         MNT4  0.5 4    TCB  TC   VSS VSS
         MNT5  1   0.45 TCC  TCB  VSS VSS
         MNG1  2   0.45 OFF_G D1B GS  VSS
-        MNG2  2   0.45 GS   TCC  VSS VSS
+        MNG2  2   0.45 GS   TCB  VSS VSS
         MNO1  1   0.45 ON   OFF0 VSS VSS
-        MNO2  1   0.45 ON   TCB  VSS VSS
+        MNO2  1   0.45 ON   TCC  VSS VSS
         MNO3  2   0.45 OFF  ON   VSS VSS
-        MTR2  1   0.45 TC2  D1   VSS VSS
+        MTS   1   0.45 TC2  TCB  TQ  VSS
+        MTQ   $second_sink_width 8 TQ VBN VSS VSS
         MNT6  0.5 4    TC2B TC2  VSS VSS
+        MNT7  1   0.45 TC2C TC2B VSS VSS
         MNR1  1   0.45 OK_R OFF0 VSS VSS
-        MNR2  1   0.45 OK_R TC2B VSS VSS
+        MNR2  1   0.45 OK_R TC2C VSS VSS
     }}
     {p {
-        MTP   2   8    TC   VBP  VDD VDD
+        MTR   1   0.45 TC   D1B  VDD VDD
         MPT4  0.5 4    TCB  TC   VDD VDD
         MPT5  2   0.45 TCC  TCB  VDD VDD
         MPG1  2   0.45 OFF_G D1B VDD VDD
-        MPG2  2   0.45 OFF_G TCC VDD VDD
+        MPG2  2   0.45 OFF_G TCB VDD VDD
         MPO1  4   0.45 OS   OFF0 VDD VDD
-        MPO2  4   0.45 ON   TCB  OS  VDD
+        MPO2  4   0.45 ON   TCC  OS  VDD
         MPO3  4   0.45 OFF  ON   VDD VDD
-        MTQ   2   8    TQ   VBP  VDD VDD
-        MTS   2   0.45 TC2  TCB  TQ  VDD
+        MTR2  1   0.45 TC2  D1B  VDD VDD
         MPT6  0.5 4    TC2B TC2  VDD VDD
+        MPT7  2   0.45 TC2C TC2B VDD VDD
         MPR1  2   0.45 RS   OFF0 VDD VDD
-        MPR2  2   0.45 OK_R TC2B RS  VDD
+        MPR2  2   0.45 OK_R TC2C RS  VDD
     }}
-}
+}]
 
 # Lay out each row in its own coordinates, device centre line at zero. Each terminal is a via from
 # first to second metal and a second-metal stub up to its net's track in the channel above the row:
@@ -417,8 +422,10 @@ foreach {name side net} [list CT2 $second_timer_side TC2 CT $timer_side TC] {
     set cap_y [expr {$cap_y + 2 * $half + 4.0}]
 }
 
-# Draw the spines and label the ports at their tops
+# Draw the spines and label the ports at their tops. VBP reaches no device since the timers run
+# from VBN, so its spine is a stub that only carries the pin.
 foreach net $spine_nets {
+    if {![info exists spine_ys($net)]} { set spine_ys($net) [list 0.0] }
     set low [tcl::mathfunc::min {*}$spine_ys($net)]
     set high [expr {max([tcl::mathfunc::max {*}$spine_ys($net)], $low + 0.8)}]
     wire metal4 $spine_x($net) $low $spine_x($net) $high

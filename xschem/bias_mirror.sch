@@ -96,7 +96,8 @@ T {opens the leg in power-down} 640 -200 0 0 0.2 0.2 {}
 T {VBC follower} 1080 -620 0 0 0.3 0.3 {}
 T {The steering kick on VBC is restored from VDD, not from IREF, so it does not reach VBN.} 1080 -580 0 0 0.2 0.2 {}
 T {The follower is off until VDD is up, so the branch cascodes give no charge to IREF.} 1080 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -420 0 0 {name=MT l=4u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+T {The tail is four units: with two (5 uA), VBC came back 8.6 us to 11.7 us after a wake-up, against 8 us.} 1080 -530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -420 0 0 {name=MT l=4u w=4u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -450 0 1 {name=p28 lab=VDD}
 C {lab_pin.sym} 1220 -420 0 1 {name=p29 lab=VDD}
 C {lab_pin.sym} 1180 -420 0 0 {name=p30 lab=VBP}
@@ -137,11 +138,11 @@ N 1420 -250 1420 -230 {lab=VBC}
 C {lab_pin.sym} 1420 -250 0 1 {name=p40 lab=VBC}
 C {sg13g2_pr/cap_cmim.sym} 1420 -200 0 0 {name=CBC model=cap_cmim w=120e-6 l=120e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1420 -170 0 1 {name=p41 lab=VSS}
-T {5 uA, two VBP units} 1240 -440 0 0 0.2 0.2 {}
+T {10 uA, four VBP units} 1240 -440 0 0 0.2 0.2 {}
 T {offset sigma 1.3 mV with the load} 1340 -320 0 0 0.2 0.2 {}
 T {array units as load} 1100 -130 0 0 0.2 0.2 {}
 T {21.6 pF takes the steering kick,} 1380 -120 0 0 0.2 0.2 {}
-T {and the 5 uA tail slews it slowly} 1380 -95 0 0 0.2 0.2 {}
+T {and the 10 uA tail slews it slowly} 1380 -95 0 0 0.2 0.2 {}
 T {at power-up, so the branches give} 1380 -70 0 0 0.2 0.2 {}
 T {their gate charge to VBN gradually} 1380 -45 0 0 0.2 0.2 {}
 

@@ -99,8 +99,15 @@ N 700 -850 700 -830 {lab=SPO}
 C {lab_pin.sym} 700 -830 0 0 {name=p68 lab=SPO}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 -800 0 0 {name=MPO l=8u w=8u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -800 0 1 {name=p27 lab=VDD}
-N 700 -770 700 -750 {lab=CPO}
+N 700 -770 700 -760 {lab=CPO}
+N 700 -760 700 -750 {lab=CPO}
 C {lab_pin.sym} 700 -750 0 0 {name=p69 lab=CPO}
+N 700 -760 840 -760 {lab=CPO}
+N 840 -760 840 -720 {lab=CPO}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 -690 0 0 {name=MOD l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 -690 0 0 {name=p113 lab=OFF_G}
+C {lab_pin.sym} 840 -690 0 1 {name=p114 lab=VSS}
+C {lab_pin.sym} 840 -660 0 1 {name=p115 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 -720 0 0 {name=MCO l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -720 0 0 {name=p28 lab=VCP}
 C {lab_pin.sym} 700 -720 0 1 {name=p29 lab=VDD}
@@ -114,6 +121,8 @@ T {as the keep-alive sink} 340 -560 0 0 0.2 0.2 {}
 T {output cascode} 740 -745 0 0 0.2 0.2 {}
 T {MPU and MCU hold PD and VCP at VDD in OFF, so the return sources nothing} 180 -400 0 0 0.2 0.2 {}
 T {OK_R comes back last, once DUMP has its level} 180 -375 0 0 0.2 0.2 {}
+T {MOD holds CPO at VSS while GATE is held. A floating CPO rose to VDD in OFF, and its charge} 180 -340 0 0 0.2 0.2 {}
+T {went into IOUT at the release (150 nA over 1 us at slow, against 50 nA).} 180 -315 0 0 0.2 0.2 {}
 
 T {return cascode bias} 1000 -1080 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1100 -960 0 0 {name=RB1 w=0.5e-6 l=650e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}

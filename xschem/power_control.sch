@@ -5,16 +5,17 @@ V {}
 S {}
 E {}
 T {Power control} -200 -1700 0 0 0.5 0.5 {}
+T {VBP feeds nothing here since the timers run from VBN. It stays a port of the cell.} -200 -1440 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -1600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -1570 0 0 {name=p2 lab=VDDD}
 C {iopin.sym} -200 -1540 0 0 {name=p3 lab=VSS}
 C {ipin.sym} 0 -1000 0 0 {name=p4 lab=EN}
 C {ipin.sym} 1860 -740 0 0 {name=p5 lab=VBN}
-C {ipin.sym} 0 550 0 0 {name=p6 lab=VBP}
+C {ipin.sym} -200 -1480 0 0 {name=p6 lab=VBP}
 C {opin.sym} 1660 590 0 0 {name=p7 lab=OFF}
 C {opin.sym} 1440 460 0 0 {name=p8 lab=ON}
 C {opin.sym} 1660 -790 0 0 {name=p9 lab=DLO}
-C {opin.sym} 2580 670 0 0 {name=p10 lab=OK_R}
+C {opin.sym} 2780 670 0 0 {name=p10 lab=OK_R}
 C {opin.sym} 1040 590 0 0 {name=p11 lab=OFF_G}
 C {opin.sym} 1720 0 0 0 {name=p12 lab=OFF_H}
 C {opin.sym} 2120 140 0 0 {name=p13 lab=OFF_B}
@@ -456,7 +457,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -130 0 0 {name=MPB2 l=0.45u w=2u ng=1 m=1 mo
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -50 0 0 {name=MPB3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 50 0 0 {name=MNB2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 50 0 0 {name=MNB3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2240 -50 0 0 {name=MPB4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 -50 0 0 {name=MPB4 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2240 50 0 0 {name=MNB4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -160 0 1 {name=l155 lab=VDD}
 C {lab_pin.sym} 1920 -130 0 1 {name=l156 lab=VDD}
@@ -489,13 +490,22 @@ N 2200 -50 2200 0 {lab=OFF_B}
 N 2200 0 2200 50 {lab=OFF_B}
 N 2260 -20 2260 0 {lab=OK_B}
 N 2260 0 2260 20 {lab=OK_B}
-N 2260 0 2320 0 {lab=OK_B}
+N 2260 0 2290 0 {lab=OK_B}
+N 2290 0 2320 0 {lab=OK_B}
+N 2290 0 2290 110 {lab=OK_B}
+N 2290 110 2340 110 {lab=OK_B}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2360 110 0 0 {name=MC3 l=15u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 80 0 1 {name=l250 lab=VSS}
+C {lab_pin.sym} 2380 110 0 1 {name=l251 lab=VSS}
+C {lab_pin.sym} 2380 140 0 1 {name=l252 lab=VSS}
 T {bias legs off from the second delay, so they go last,} 1840 220 0 0 0.2 0.2 {}
 T {and released without the timer} 1840 245 0 0 0.2 0.2 {}
+T {OK_B rises slowly through MPB4 (0.5/20 um) into the gate of MC3 (15 x 15 um), and falls fast through MNB4.} 1840 280 0 0 0.2 0.2 {}
+T {Released in 1 ns, MVS in bias_mirror lifted its drain by 2 V, which lifted v(IREF) through MCP to 1.58 V at slow.} 1840 305 0 0 0.2 0.2 {}
 
 T {release timer} -40 380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 550 0 0 {name=MTP l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 700 0 0 {name=MTR l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 550 0 0 {name=MTR l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 700 0 0 {name=MTN l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 280 670 0 0 {name=CT model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 570 0 0 {name=MPT4 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 670 0 0 {name=MNT4 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -505,7 +515,7 @@ C {lab_pin.sym} 120 520 0 1 {name=l171 lab=VDD}
 C {lab_pin.sym} 120 550 0 1 {name=l172 lab=VDD}
 C {lab_pin.sym} 120 700 0 1 {name=l173 lab=VSS}
 C {lab_pin.sym} 120 730 0 1 {name=l174 lab=VSS}
-C {lab_pin.sym} 80 700 0 0 {name=l175 lab=D1}
+C {lab_pin.sym} 80 700 0 0 {name=l175 lab=VBN}
 C {lab_pin.sym} 280 700 0 1 {name=l176 lab=VSS}
 C {lab_pin.sym} 420 540 0 1 {name=l177 lab=VDD}
 C {lab_pin.sym} 420 570 0 1 {name=l178 lab=VDD}
@@ -518,7 +528,7 @@ C {lab_pin.sym} 580 700 0 1 {name=l184 lab=VSS}
 C {lab_pin.sym} 320 620 1 0 {name=l185 lab=TC}
 C {lab_pin.sym} 480 620 1 0 {name=l186 lab=TCB}
 C {lab_pin.sym} 640 620 0 1 {name=l187 lab=TCC}
-N 0 550 80 550 {lab=VBP}
+C {lab_pin.sym} 80 550 0 0 {name=l244 lab=D1B}
 N 120 580 120 620 {lab=TC}
 N 120 620 120 670 {lab=TC}
 N 120 620 280 620 {lab=TC}
@@ -540,11 +550,13 @@ N 520 620 520 670 {lab=TCB}
 N 580 600 580 620 {lab=TCC}
 N 580 620 580 640 {lab=TCC}
 N 580 620 640 620 {lab=TCC}
-T {TC is held at VSS while D1 is high and charged from VBP once D1 falls,} -40 800 0 0 0.2 0.2 {}
+T {MTR holds TC at VDD while D1B is low, and MTN runs it down from VBN once D1B rises,} -40 800 0 0 0.2 0.2 {}
 T {so the timer runs only once the bias is back.} -40 825 0 0 0.2 0.2 {}
-T {CT 26 x 26 um, about 1 pF} -40 850 0 0 0.2 0.2 {}
+T {Both timers run down towards VSS, as gmin pulls them. Charged up from VBP instead, they were held} -40 860 0 0 0.2 0.2 {}
+T {low by gmin, and the core's operating point failed in every gmin and source stepping with nodesets.} -40 885 0 0 0.2 0.2 {}
+T {CT 26 x 26 um, about 1 pF. The widths of MTN and MTQ and the sizes of CT and CT2 follow corner runs.} -40 920 0 0 0.2 0.2 {}
 
-T {OFF_G = NAND(D1B, TCC)} 760 380 0 0 0.3 0.3 {}
+T {OFF_G = NAND(D1B, TCB)} 760 380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 540 0 0 {name=MPG1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 940 540 0 0 {name=MPG2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 640 0 0 {name=MNG1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -557,9 +569,9 @@ C {lab_pin.sym} 820 640 0 1 {name=l192 lab=VSS}
 C {lab_pin.sym} 820 720 0 1 {name=l193 lab=VSS}
 C {lab_pin.sym} 820 750 0 1 {name=l194 lab=VSS}
 C {lab_pin.sym} 780 540 0 0 {name=l195 lab=D1B}
-C {lab_pin.sym} 920 540 0 0 {name=l196 lab=TCC}
+C {lab_pin.sym} 920 540 0 0 {name=l196 lab=TCB}
 C {lab_pin.sym} 780 640 0 0 {name=l197 lab=D1B}
-C {lab_pin.sym} 780 720 0 0 {name=l198 lab=TCC}
+C {lab_pin.sym} 780 720 0 0 {name=l198 lab=TCB}
 C {lab_pin.sym} 820 680 0 1 {name=l199 lab=GS}
 N 820 570 820 590 {lab=OFF_G}
 N 960 570 960 590 {lab=OFF_G}
@@ -571,7 +583,7 @@ N 820 680 820 690 {lab=GS}
 T {GATE held low from the first delay,} 760 800 0 0 0.2 0.2 {}
 T {released once the timer has run out} 760 825 0 0 0.2 0.2 {}
 
-T {ON = NOR(OFF0, TCB) and OFF} 1160 380 0 0 0.3 0.3 {}
+T {ON = NOR(OFF0, TCC) and OFF} 1160 380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 460 0 0 {name=MPO1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 540 0 0 {name=MPO2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 640 0 0 {name=MNO1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -590,9 +602,9 @@ C {lab_pin.sym} 1580 540 0 1 {name=l208 lab=VDD}
 C {lab_pin.sym} 1580 640 0 1 {name=l209 lab=VSS}
 C {lab_pin.sym} 1580 670 0 1 {name=l210 lab=VSS}
 C {lab_pin.sym} 1180 460 0 0 {name=l211 lab=OFF0}
-C {lab_pin.sym} 1180 540 0 0 {name=l212 lab=TCB}
+C {lab_pin.sym} 1180 540 0 0 {name=l212 lab=TCC}
 C {lab_pin.sym} 1180 640 0 0 {name=l213 lab=OFF0}
-C {lab_pin.sym} 1320 640 0 0 {name=l214 lab=TCB}
+C {lab_pin.sym} 1320 640 0 0 {name=l214 lab=TCC}
 C {lab_pin.sym} 1220 500 0 1 {name=l215 lab=OS}
 N 1220 490 1220 500 {lab=OS}
 N 1220 500 1220 510 {lab=OS}
@@ -614,30 +626,30 @@ T {the steering stops with OFF0 at once} 1160 860 0 0 0.2 0.2 {}
 T {and is released with GATE} 1160 885 0 0 0.2 0.2 {}
 
 T {second timer} 1760 380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 470 0 0 {name=MTQ l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 550 0 0 {name=MTS l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 700 0 0 {name=MTR2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 550 0 0 {name=MTR2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 700 0 0 {name=MTS l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 800 0 0 {name=MTQ l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1980 670 0 0 {name=CT2 model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 570 0 0 {name=MPT6 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 670 0 0 {name=MNT6 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 440 0 1 {name=l216 lab=VDD}
-C {lab_pin.sym} 1820 470 0 1 {name=l217 lab=VDD}
+C {lab_pin.sym} 1820 520 0 1 {name=l216 lab=VDD}
 C {lab_pin.sym} 1820 550 0 1 {name=l218 lab=VDD}
 C {lab_pin.sym} 1820 700 0 1 {name=l219 lab=VSS}
-C {lab_pin.sym} 1820 730 0 1 {name=l220 lab=VSS}
-C {lab_pin.sym} 1780 470 0 0 {name=l221 lab=VBP}
-C {lab_pin.sym} 1780 550 0 0 {name=l222 lab=TCB}
-C {lab_pin.sym} 1780 700 0 0 {name=l223 lab=D1}
+C {lab_pin.sym} 1820 800 0 1 {name=l217 lab=VSS}
+C {lab_pin.sym} 1820 830 0 1 {name=l220 lab=VSS}
+C {lab_pin.sym} 1780 800 0 0 {name=l221 lab=VBN}
+C {lab_pin.sym} 1780 550 0 0 {name=l222 lab=D1B}
+C {lab_pin.sym} 1780 700 0 0 {name=l223 lab=TCB}
 C {lab_pin.sym} 1980 700 0 1 {name=l224 lab=VSS}
 C {lab_pin.sym} 2120 540 0 1 {name=l225 lab=VDD}
 C {lab_pin.sym} 2120 570 0 1 {name=l226 lab=VDD}
 C {lab_pin.sym} 2120 670 0 1 {name=l227 lab=VSS}
 C {lab_pin.sym} 2120 700 0 1 {name=l228 lab=VSS}
-C {lab_pin.sym} 1820 510 0 1 {name=l229 lab=TQ}
+C {lab_pin.sym} 1820 750 0 1 {name=l229 lab=TQ}
 C {lab_pin.sym} 2020 620 1 0 {name=l230 lab=TC2}
-C {lab_pin.sym} 2180 620 0 1 {name=l231 lab=TC2B}
-N 1820 500 1820 510 {lab=TQ}
-N 1820 510 1820 520 {lab=TQ}
+C {lab_pin.sym} 2180 620 1 0 {name=l231 lab=TC2B}
+N 1820 730 1820 750 {lab=TQ}
+N 1820 750 1820 770 {lab=TQ}
 N 1820 580 1820 620 {lab=TC2}
 N 1820 620 1820 670 {lab=TC2}
 N 1820 620 1980 620 {lab=TC2}
@@ -651,33 +663,49 @@ N 2060 620 2060 670 {lab=TC2}
 N 2120 600 2120 620 {lab=TC2B}
 N 2120 620 2120 640 {lab=TC2B}
 N 2120 620 2180 620 {lab=TC2B}
-T {MTS starts the second timer once TCB has fallen,} 1760 800 0 0 0.2 0.2 {}
-T {so the return follows the settling of NODE.} 1760 825 0 0 0.2 0.2 {}
-T {CT2 37 x 37 um, about 2 pF} 1760 850 0 0 0.2 0.2 {}
+N 2180 620 2220 620 {lab=TC2B}
+N 2220 570 2240 570 {lab=TC2B}
+N 2220 670 2240 670 {lab=TC2B}
+N 2220 570 2220 620 {lab=TC2B}
+N 2220 620 2220 670 {lab=TC2B}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2260 570 0 0 {name=MPT7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2260 670 0 0 {name=MNT7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 540 0 1 {name=l245 lab=VDD}
+C {lab_pin.sym} 2280 570 0 1 {name=l246 lab=VDD}
+C {lab_pin.sym} 2280 670 0 1 {name=l247 lab=VSS}
+C {lab_pin.sym} 2280 700 0 1 {name=l248 lab=VSS}
+C {lab_pin.sym} 2340 620 0 1 {name=l249 lab=TC2C}
+N 2280 600 2280 620 {lab=TC2C}
+N 2280 620 2280 640 {lab=TC2C}
+N 2280 620 2340 620 {lab=TC2C}
+T {TC2C falls once the second timer has run out} 2180 760 0 0 0.2 0.2 {}
+T {MTR2 holds TC2 at VDD like TC. MTS starts the second timer} 1760 900 0 0 0.2 0.2 {}
+T {once TCB has risen, so the return follows the settling of NODE.} 1760 925 0 0 0.2 0.2 {}
+T {CT2 37 x 37 um, about 2 pF} 1760 960 0 0 0.2 0.2 {}
 
-T {OK_R = NOR(OFF0, TC2B)} 2280 380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2340 540 0 0 {name=MPR1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2340 620 0 0 {name=MPR2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2340 720 0 0 {name=MNR1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 720 0 0 {name=MNR2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2360 510 0 1 {name=l232 lab=VDD}
-C {lab_pin.sym} 2360 540 0 1 {name=l233 lab=VDD}
-C {lab_pin.sym} 2360 620 0 1 {name=l234 lab=VDD}
-C {lab_pin.sym} 2360 720 0 1 {name=l235 lab=VSS}
-C {lab_pin.sym} 2360 750 0 1 {name=l236 lab=VSS}
-C {lab_pin.sym} 2520 720 0 1 {name=l237 lab=VSS}
-C {lab_pin.sym} 2520 750 0 1 {name=l238 lab=VSS}
-C {lab_pin.sym} 2320 540 0 0 {name=l239 lab=OFF0}
-C {lab_pin.sym} 2320 620 0 0 {name=l240 lab=TC2B}
-C {lab_pin.sym} 2320 720 0 0 {name=l241 lab=OFF0}
-C {lab_pin.sym} 2480 720 0 0 {name=l242 lab=TC2B}
-C {lab_pin.sym} 2360 580 0 1 {name=l243 lab=RS}
-N 2360 570 2360 580 {lab=RS}
-N 2360 580 2360 590 {lab=RS}
-N 2360 650 2360 670 {lab=OK_R}
-N 2360 670 2360 690 {lab=OK_R}
-N 2360 670 2520 670 {lab=OK_R}
-N 2520 670 2520 690 {lab=OK_R}
-N 2520 670 2580 670 {lab=OK_R}
-T {the return off at once,} 2280 800 0 0 0.2 0.2 {}
-T {released after the second timer} 2280 825 0 0 0.2 0.2 {}
+T {OK_R = NOR(OFF0, TC2C)} 2480 380 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2540 540 0 0 {name=MPR1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2540 620 0 0 {name=MPR2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2540 720 0 0 {name=MNR1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 720 0 0 {name=MNR2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2560 510 0 1 {name=l232 lab=VDD}
+C {lab_pin.sym} 2560 540 0 1 {name=l233 lab=VDD}
+C {lab_pin.sym} 2560 620 0 1 {name=l234 lab=VDD}
+C {lab_pin.sym} 2560 720 0 1 {name=l235 lab=VSS}
+C {lab_pin.sym} 2560 750 0 1 {name=l236 lab=VSS}
+C {lab_pin.sym} 2720 720 0 1 {name=l237 lab=VSS}
+C {lab_pin.sym} 2720 750 0 1 {name=l238 lab=VSS}
+C {lab_pin.sym} 2520 540 0 0 {name=l239 lab=OFF0}
+C {lab_pin.sym} 2520 620 0 0 {name=l240 lab=TC2C}
+C {lab_pin.sym} 2520 720 0 0 {name=l241 lab=OFF0}
+C {lab_pin.sym} 2680 720 0 0 {name=l242 lab=TC2C}
+C {lab_pin.sym} 2560 580 0 1 {name=l243 lab=RS}
+N 2560 570 2560 580 {lab=RS}
+N 2560 580 2560 590 {lab=RS}
+N 2560 650 2560 670 {lab=OK_R}
+N 2560 670 2560 690 {lab=OK_R}
+N 2560 670 2720 670 {lab=OK_R}
+N 2720 670 2720 690 {lab=OK_R}
+N 2720 670 2780 670 {lab=OK_R}
+T {the return off at once,} 2480 800 0 0 0.2 0.2 {}
+T {released after the second timer} 2480 825 0 0 0.2 0.2 {}
