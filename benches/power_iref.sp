@@ -4,9 +4,9 @@ emeladder power: power-up into OFF with EN low and IREF late, EN rising, IREF le
 .include $ROOT/spice/emeladder_core.spice
 .include $ROOT/spice/emeladder.spice
 
-* reference current, absent until 15 us, gone from 39 us to 45 us
+* reference current, absent (1 nA of leakage) until 15 us and from 39 us to 45 us
 .subckt iref_late IREF VSS
-Iref VSS source PWL(0 0 15u 0 16u 10u 39u 10u 40u 0 45u 0 46u 10u)
+Iref VSS source PWL(0 1n 15u 1n 16u 10u 39u 10u 40u 1n 45u 1n 46u 10u)
 Rsource source VSS 100Meg
 Csource source VSS 1p
 Rseries source IREF 1k

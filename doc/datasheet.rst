@@ -56,6 +56,11 @@ Ports
      - input
      - VDDD logic
      - asynchronous reset to code 0, active low
+   * - EN
+     - input
+     - VDDD logic
+     - high: the DAC sinks its code; low: power-down, the register keeps
+       its code
 
 Using it
 --------
@@ -74,6 +79,68 @@ together within 5 ns of the edge. A full-scale step settles to 0.5 LSB within
 Keep the IOUT pin itself between 0.8 V and VDD - 0.8 V. Any resistance between
 IOUT and the node that holds it moves the pin by code x 100 nA times that
 resistance, and full scale loses accuracy once the pin drops below 0.8 V.
+
+Power-up, power-down and EN
+---------------------------
+
+The DAC has one off state, OFF. It is held while EN is low, while VDDD is
+below the VDDD detector's trip and while no reference current flows, so you
+may bring up VDD, VDDD and IREF in any order. In OFF the output neither sinks
+nor sources more than 10 nA at either end of the pin range, the VDD current is
+below 1 uA (the two detectors draw about 0.24 uA), and the update register
+keeps its code while VDDD is present. Tie EN to VDDD if you do not use it.
+
+The figures were simulated on the working tree with the benches
+benches/power_vddd.sp, power_en.sp and power_iref.sp, each a short transient of
+the whole IP (see the design notes, Power-down mode); the closing note of the
+issue that built the mode names the clean-clone CI run that repeats them.
+Plots of these sequences are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Item
+     - tt
+     - worst
+     - limit
+   * - VDDD level at which OFF releases (rising), power_control drawn
+     - 0.72 V
+     - 0.61 V (fast) to 0.79 V (slow)
+     - 0.5 V to 1.0 V
+   * - VDD current in OFF, EN low, code 1023 held
+     - 0.24 uA
+     - 0.29 uA (fast)
+     - 1 uA
+   * - IOUT in OFF, pin at 0.8 V and VDD - 0.8 V
+     - 1.7 nA
+     - 4.8 nA (fast)
+     - 10 nA
+   * - IOUT with VDD up and VDDD absent, IREF on
+     - 0.02 nA
+     - 1.0 nA (fast)
+     - 50 nA
+   * - current sourced into IOUT at any entry or release, 1 us average
+     - 25 nA
+     - see closing note
+     - 50 nA
+   * - wake-up after VDDD arrives, to I(0) within 50 nA
+     - 8.4 us
+     - 12.3 us (fast), missed
+     - 10 us
+   * - peak v(IREF) through every sequence
+     - 1.40 V
+     - 1.40 V
+     - 1.5 V
+
+Entry takes about 0.3 us: the steering and the keep-alive return go first,
+GATE and the holder's G2 about 0.1 us later, VBP and the array's cascode line
+after about 0.2 us. On release the bias lines come back at once, the steering
+and GATE after a first timer (about 2 us at tt) and the keep-alive return after
+a second one (about 4 us more), so the output sinks while it settles. Every
+figure in this section was simulated with IREF at 10 uA only. The timers run
+on the reference current, so they stretch as it falls, and the 9 uA to 11 uA
+range of the ports table was not run for this section.
 
 Characteristics
 ---------------

@@ -495,3 +495,82 @@ CI time with the agreement bench
    spec check in 1419 s and the planted faults in 164 s, while one ngspice
    run of a record shared the machine for its first 9 minutes. The run of
    68064dc, alone on the machine, took 22.1 minutes with the same figures.
+
+Power-down mode
+---------------
+
+power_control makes OFF in the VDD domain from three detectors: a level
+shifter of EN whose latch is reset to EN low while VDDD is absent, a VDDD
+detector (an NMOS gated by VDDD against a 0.1 uA pull-up of eight 50 um PMOS
+in series, with a second pull-up that adds hysteresis while VDDD is absent),
+and a bias detector (a VBN-gated NMOS against the same kind of pull-up). OFF
+is entered at once by the steering gates and the keep-alive return, then by
+GATE and G2 after a starved-inverter delay, then by VBP and VBC after a second
+one. It is left in the reverse order: the bias lines first, then GATE and the
+steering when a first timer runs out, then the return when a second one does.
+The figures below come from ``signoff sim`` runs of the power benches at the
+named corners, on the working tree between commits e7ff219 and the merge of
+the final sheets, with the cells as scratch netlists; the clean-clone CI run
+named in the closing note repeats them on the committed sheets.
+
+1. Thermometer switches forced to dump. With the first cut, which forced
+   each thermometer branch to its dump side as the plan says, COMI sat near
+   VDD in OFF, and at the release it emptied into IOUT through MSON: 53 uA
+   for a few nanoseconds and 0.28 pC. The switch cascode's gate VCS and the
+   branch cascodes' gates, rising under an open branch, then pushed a
+   further 100 nA to 150 nA into the pin for microseconds. In OFF both
+   switches of a thermometer branch are now open (OFF is a third input of
+   both NOR gates), and the steering is released only with GATE, once VBC
+   has risen. The ladder legs are still forced to the dump bus, because the
+   ladder must never see an open leg.
+
+2. Sourcing after a release at code 0. Released with GATE, the keep-alive
+   return sourced into IOUT while NODE was still falling from its overshoot
+   towards DUMPBUS: 478 nA averaged over 1 us at tt. The return now has its
+   own, later timer. Its cascode source CPO also floated up to VDD in OFF
+   and emptied into IOUT at the release (150 nA at slow). XMOD now holds CPO
+   at VSS while GATE is held.
+
+3. v(IREF) at the release. The VBP leg's series switch MVS lifted its drain
+   from VSS to about 2 V within a nanosecond at the release, and through
+   MCP's gate to drain v(IREF) reached 1.58 V at slow. OK_B now rises
+   through a starved PMOS into a 15 um x 15 um gate capacitor, and v(IREF)
+   stays at or below 1.40 V at every corner of the power benches.
+
+4. The timers and the DC operating point. The first timers were charged
+   from VBP. With any nodeset given, the core's operating point then failed
+   in dynamic and true gmin stepping, source stepping and the transient
+   operating point: gmin held the weakly charged timer node low, so the
+   whole core had to change state as gmin fell. The timers are now held at
+   VDD in OFF and run out towards VSS through VBN-gated sinks (behind a
+   switch, so that they draw nothing in OFF), which agrees with gmin.
+   scripts/nodesets.py gives power_control's nets their levels with EN high
+   for the solve from zero, and takes them from the start point after that,
+   so every dnl point converges without a fallback again.
+
+5. The wake-up. The wake-up is set by VBC and by VBN. As VBC rises and the
+   branches start, the unit drains of about 370 VBN-gated devices rise from
+   VSS, and the gate charge that they give up lifts VBN by some tens of mV,
+   so the full-scale current overshoots by up to 44 % and settles with the
+   reference loop's time constant of about 1 us. The follower's tail was
+   doubled to 10 uA (wake_bias 7.2 us to 8.7 us). Four timer settings were
+   run at the corners:
+
+   - timers charged from VBP (0.6 uA, 1 pF and 2 pF): EN-rising wake 9.6 us
+     at tt and 10.3 us at slow, v(IREF) 1.58 V at slow;
+   - VBN-gated sinks of 2 um (1 pF and 2 pF): the return was released before
+     NODE had settled, and 1.09 uA was sourced at tt;
+   - 1 um sinks (1 pF and 2 pF): sourcing at most 25 nA, but the wake at
+     code 0 after VDDD's arrival took 12.3 us at fast;
+   - 1.5 um sinks with 1.4 pF for the return: 1.08 uA sourced at tt.
+
+   The third is built. The sourcing limit and the wake-up limit pull the
+   return's timer in opposite directions across the corners, because a
+   timer runs on a current whose spread over the corners is about 1.7 to 1,
+   while NODE's settling does not follow it. A release of the return that
+   waits for NODE to settle, rather than a fixed time, is the next step.
+
+6. The IREF-late bench at slow stopped with "timestep too small" at 1.6 us,
+   while VDD ramped with no reference current and the reference node
+   floated. A 1 TOhm shunt at every node did not help. The absent reference
+   is now modelled with 1 nA of leakage.

@@ -11,8 +11,9 @@ every code outside CI, and the headroom section of the plan was changed
 the array's extraction could not see its wiring and that several benches and
 records said more than they showed (DR15 to DR23). The plan's section on safe
 states and power-down was then read the same way (DR24 to DR28). The
-power-down mode is not built yet, so the tests of DR15, DR16 and DR24 to DR27
-come with it, and signoff/pending lists it.
+power-down mode now carries the tests of DR15, DR16 and DR24 to DR27 in three
+short whole-IP transients (benches/power_vddd.sp, power_en.sp and
+power_iref.sp), and the design notes give where it departs from the plan.
 
 .. list-table::
    :header-rows: 1
@@ -165,14 +166,15 @@ come with it, and signoff/pending lists it.
        ramps, and v(IREF) reaches 1.58 V at slow.
      - serious
      - A VDD-domain off state (power_control) held while VDDD is absent.
-     - The power bench's vddd_late row, with the power-down mode (not built
-       yet).
+     - vddd_late (IOUT averaged over 1 us from VDD up until OFF releases)
+       and vddd_late_iref in power_vddd, at every corner.
    * - DR16
      - Code 1023 held, IREF arriving 30 us after the supplies: the pin
        sources 3.4 uA to 3.9 uA as IREF arrives.
      - serious
      - A bias-present term in the off state, released in order.
-     - The release_sourcing row, with the power-down mode (not built yet).
+     - release_sourcing_iref in power_iref (IREF arriving in OFF, EN rising,
+       IREF leaving and arriving again with EN high), at every corner.
    * - DR17
      - Extracted with resistance, the array's leads (37 um of Metal3 for
        branch 1 to 208 um for the feed) and its one narrow tail bar give
@@ -249,31 +251,31 @@ come with it, and signoff/pending lists it.
        the return's bias leg draw 11.6 uA through the pull-ups.
      - serious
      - A series switch at the drain of each leg, opened in the off state.
-     - standby_current, with the power-down mode (not built yet).
+     - standby_current in power_en, from a transient, at every corner, and
+       the planted fault vcp_leg_switch (MBS left out), which it catches.
    * - DR25
      - Forcing the level shifters' latches to dump fights the held code,
        10 uA to 30 uA a shifter.
      - serious
      - The off state forces the gates that drive the switches; the latches
        are reset only from the VDDD detector.
-     - standby_current and vddd_late, with the power-down mode (not built
-       yet).
+     - standby_current (power_en, code 1023 held) and vddd_late.
    * - DR26
      - The first power sequence ran the VDDD ramp with IREF absent, where
        nothing can flow.
      - serious
      - VDDD ramps with IREF on; its release is judged as a wake-up at
        code 0.
-     - vddd_late, release_sourcing and wake_up, with the power-down mode
-       (not built yet).
+     - vddd_late, release_sourcing_vddd and wake_up_vddd in power_vddd
+       (VDDD ramps with IREF on and RST_N low).
    * - DR27
      - Weak pull-downs on GATE and G2 stop deciding them once the bias
        passes 1 % of its value, so the arrival transient remains.
      - serious
      - A bias-present detector holds the off state without a reference, and
        the state is left in order.
-     - release_sourcing at every entry and release, with the power-down
-       mode (not built yet).
+     - release_sourcing_vddd, release_sourcing_en and release_sourcing_iref
+       at every entry and release, and wake_up.
    * - DR28
      - A tail bar dropping 0.5 mV under the feed's pair costs 0.15 LSB to
        0.19 LSB between branch 1 and the feed.

@@ -29,6 +29,10 @@ POWER_NETS = {
         "enb": "0", "el": "vdd", "elb": "0", "db": "0", "dbb": "vdd", "bb": "0", "bbb": "vdd",
         "off0": "0", "n1": "0", "n2": "0", "s1": "vdd", "d1": "0", "d1b": "vdd", "s2": "vdd", "d2": "0",
         "d2b": "vdd", "tc": "0", "tcb": "vdd", "tcc": "0", "tc2": "0", "tc2b": "vdd", "tc2c": "0",
+        "tcn": "0", "tq": "0", "gs": "0", "os": "vdd", "rs": "vdd", "hs": "vdd/2", "bs": "vdd/2",
+        "h1": "vdd", "h2": "vdd", "u1": "vdd*1/8", "u2": "vdd*2/8", "u3": "vdd*3/8", "u4": "vdd*4/8", "u5": "vdd*5/8",
+        "u6": "vdd*6/8", "u7": "vdd*7/8", "b1": "vdd*1/8", "b2": "vdd*2/8", "b3": "vdd*3/8", "b4": "vdd*4/8", "b5": "vdd*5/8",
+        "b6": "vdd*6/8", "b7": "vdd*7/8",
     },
     "emeladder_loop": {
         "off": "0", "on": "vdd", "dlo": "0", "ok_r": "vdd", "off_g": "0", "off_h": "0", "off_b": "0",
@@ -113,16 +117,20 @@ def main():
     walk(cells, args.top, args.prefix, {}, found)
 
     # split the nets into latch, common-node and free ones
-    fixed, captured = [], []
+    fixed, captured, recorded = [], [], []
     for name, cell, net, bindings in found:
         # bus nets can't be named in a vector, so they are left free
         if cell in FREE_CELLS or "[" in net:
             continue
         if cell in POWER_NETS and net in POWER_NETS[cell]:
-            fixed.append((name, POWER_NETS[cell][net]))
+            # fixed for the solve from zero, then taken from the start point like any other net
+            if args.start:
+                captured.append(name)
+            else:
+                fixed.append((name, POWER_NETS[cell][net]))
+                recorded.append(name)
         elif cell == "power_control":
-            # its pull-up stacks and inner gate nodes solve quickly from the fixed logic levels
-            continue
+            sys.exit(f"nodesets: power_control net {net} has no level in POWER_NETS")
         elif cell in LATCH_NETS and net in LATCH_NETS[cell]:
             bit = switch_parameter(bindings["in"])
             fixed.append((name, LATCH_NETS[cell][net].format(b=bit)))
@@ -175,7 +183,7 @@ def main():
     # capture blocks, one for each pin end
     for end in ("low", "high"):
         capture = [f"* Capture of the {end} pin end's start point, written by scripts/nodesets.py", ".control"]
-        capture += [f"alterparam {end}{index}=$&v({name})" for index, name in enumerate(captured)]
+        capture += [f"alterparam {end}{index}=$&v({name})" for index, name in enumerate(captured + recorded)]
         capture += [".endc", ""]
         output.with_name(f"{output.stem}_{end}.spice").write_text("\n".join(capture))
     print(f"nodesets: {len(fixed)} latch and {len(captured)} captured nets into {output}")

@@ -13,8 +13,11 @@ The three MSBs drive seven equal thermometer branches of 128 LSB, each degenerat
                                  DUMP -> VDD
       NODE -> opamp INN, DUMPBUS -> opamp INP, opamp OUT -> M_rc gate (NODE to IOUT)
 
+ EN, VDDD, VBN --> power_control --> OFF lines: steering gates, VBP, VBC, GATE, G2, return (VDD domain)
  D[9:0], UPDATE, RST_N (VDDD) --> emeladder_logic --> T[7:1], B[6:0] --> level shifters in the steer cells
 ```
+
+power_control holds the whole DAC in one off state, OFF, while EN is low, while VDDD is below its detector's trip (0.60 V to 0.79 V over the corners, with hysteresis) and while no reference current flows. In OFF both switches of every thermometer branch are open, every ladder leg is switched to the dump bus, the array's cascode line is held at VSS, VBP at VDD with the VBP and VCP legs opened, GATE and the holder's G2 at VSS and the keep-alive return's gates at VDD. OFF is entered in that order within about 0.3 us and left in the reverse order under two timers, so that the output never sources current into the pin it trims. The section on power-down in the datasheet gives the timing.
 
 ## Results
 
@@ -69,6 +72,7 @@ The datasheet, with the characteristics at every corner and the main curves, is 
 | D[9:0] | input | VDDD logic | code, D[9] is the MSB |
 | UPDATE | input | VDDD logic | a rising edge loads D |
 | RST_N | input | VDDD logic | asynchronous reset to code 0, active low |
+| EN | input | VDDD logic | high: the DAC sinks its code; low: power-down (OFF), the register keeps its code |
 
 ## Using it on a fresh machine
 
