@@ -5,8 +5,8 @@ set gds build/layout/power_control.gds
 # Timer capacitor sides and sink widths in um, as in the schematic's CT, CT2, MTN and MTQ
 set timer_side 26
 set second_timer_side 37
-set timer_sink_width 2
-set second_sink_width 2
+set timer_sink_width 1
+set second_sink_width 1
 
 # Round a coordinate to the 5 nm grid
 proc snap {value} { return [expr {round($value / 0.005) * 0.005}] }
@@ -135,7 +135,8 @@ set rows [subst -nocommands -nobackslashes {
         MPB4  0.5 20   OK_B OFF_B VDD VDD
     }}
     {n {
-        MTN   $timer_sink_width 8 TC VBN VSS VSS
+        MTE   1   0.45 TC   D1B  TCN  VSS
+        MTN   $timer_sink_width 8 TCN VBN VSS VSS
         MNT4  0.5 4    TCB  TC   VSS VSS
         MNT5  1   0.45 TCC  TCB  VSS VSS
         MNG1  2   0.45 OFF_G D1B GS  VSS

@@ -504,8 +504,11 @@ T {OK_B rises slowly through MPB4 (0.5/20 um) into the gate of MC3 (15 x 15 um),
 T {Released in 1 ns, MVS in bias_mirror lifted its drain by 2 V, which lifted v(IREF) through MCP to 1.58 V at slow.} 1840 305 0 0 0.2 0.2 {}
 
 T {release timer} -40 380 0 0 0.3 0.3 {}
+T {MTE keeps the VBN-gated sink off TC's reset} 200 750 0 0 0.2 0.2 {}
+T {in power-down. MTN drew about 0.5 uA against MTR.} 200 775 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 550 0 0 {name=MTR l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 700 0 0 {name=MTN l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 700 0 0 {name=MTE l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 800 0 0 {name=MTN l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 280 670 0 0 {name=CT model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 570 0 0 {name=MPT4 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 670 0 0 {name=MNT4 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -514,8 +517,11 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 560 670 0 0 {name=MNT5 l=0.45u w=1u ng=1 m=1 mode
 C {lab_pin.sym} 120 520 0 1 {name=l171 lab=VDD}
 C {lab_pin.sym} 120 550 0 1 {name=l172 lab=VDD}
 C {lab_pin.sym} 120 700 0 1 {name=l173 lab=VSS}
-C {lab_pin.sym} 120 730 0 1 {name=l174 lab=VSS}
-C {lab_pin.sym} 80 700 0 0 {name=l175 lab=VBN}
+C {lab_pin.sym} 120 750 0 1 {name=l174 lab=TCN}
+C {lab_pin.sym} 120 800 0 1 {name=l253 lab=VSS}
+C {lab_pin.sym} 120 830 0 1 {name=l254 lab=VSS}
+C {lab_pin.sym} 80 700 0 0 {name=l175 lab=D1B}
+C {lab_pin.sym} 80 800 0 0 {name=l255 lab=VBN}
 C {lab_pin.sym} 280 700 0 1 {name=l176 lab=VSS}
 C {lab_pin.sym} 420 540 0 1 {name=l177 lab=VDD}
 C {lab_pin.sym} 420 570 0 1 {name=l178 lab=VDD}
@@ -531,6 +537,8 @@ C {lab_pin.sym} 640 620 0 1 {name=l187 lab=TCC}
 C {lab_pin.sym} 80 550 0 0 {name=l244 lab=D1B}
 N 120 580 120 620 {lab=TC}
 N 120 620 120 670 {lab=TC}
+N 120 730 120 750 {lab=TCN}
+N 120 750 120 770 {lab=TCN}
 N 120 620 280 620 {lab=TC}
 N 280 620 280 640 {lab=TC}
 N 280 620 320 620 {lab=TC}
@@ -550,11 +558,12 @@ N 520 620 520 670 {lab=TCB}
 N 580 600 580 620 {lab=TCC}
 N 580 620 580 640 {lab=TCC}
 N 580 620 640 620 {lab=TCC}
-T {MTR holds TC at VDD while D1B is low, and MTN runs it down from VBN once D1B rises,} -40 800 0 0 0.2 0.2 {}
-T {so the timer runs only once the bias is back.} -40 825 0 0 0.2 0.2 {}
-T {Both timers run down towards VSS, as gmin pulls them. Charged up from VBP instead, they were held} -40 860 0 0 0.2 0.2 {}
-T {low by gmin, and the core's operating point failed in every gmin and source stepping with nodesets.} -40 885 0 0 0.2 0.2 {}
-T {CT 26 x 26 um, about 1 pF. The widths of MTN and MTQ and the sizes of CT and CT2 follow corner runs.} -40 920 0 0 0.2 0.2 {}
+T {MTR holds TC at VDD while D1B is low, and MTN runs it down through MTE from VBN once D1B rises,} -40 900 0 0 0.2 0.2 {}
+T {so the timer runs only once the bias is back.} -40 925 0 0 0.2 0.2 {}
+T {Both timers run down towards VSS, as gmin pulls them. Charged up from VBP instead, they were held} -40 960 0 0 0.2 0.2 {}
+T {low by gmin, and the core's operating point failed in every gmin and source stepping with nodesets.} -40 985 0 0 0.2 0.2 {}
+T {CT 26 x 26 um, about 1 pF. The widths of MTN and MTQ and the sizes of CT and CT2 follow corner runs.} -40 1020 0 0 0.2 0.2 {}
+T {MTN and MTQ are 1 um wide to slow both timers, because at 2 um the return was released before NODE had settled.} -40 1045 0 0 0.2 0.2 {}
 
 T {OFF_G = NAND(D1B, TCB)} 760 380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 540 0 0 {name=MPG1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -628,7 +637,7 @@ T {and is released with GATE} 1160 885 0 0 0.2 0.2 {}
 T {second timer} 1760 380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 550 0 0 {name=MTR2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 700 0 0 {name=MTS l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 800 0 0 {name=MTQ l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 800 0 0 {name=MTQ l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1980 670 0 0 {name=CT2 model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 570 0 0 {name=MPT6 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 670 0 0 {name=MNT6 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
