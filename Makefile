@@ -55,16 +55,18 @@ build/logic/emeladder_logic.spice: build/logic/emeladder_logic.json scripts/logi
 clean:
 	rm -rf build
 
-# The project's tests: pytest, then the whole sign-off of both configurations. The
-# array's runs beside the whole circuit's, which leaves cores idle at its end, and its
-# report follows the whole circuit's.
+# The project's tests: pytest, then the whole sign-off of every configuration. The drawn
+# cells' own run one after another beside the whole circuit's, which leaves cores idle at
+# its end, and their reports follow the whole circuit's.
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/msb_array.toml > build/msb_array_signoff.log 2>&1 & array=$$!; \
+	( signoff run signoff/msb_array.toml > build/msb_array_signoff.log 2>&1; echo $$? > build/msb_array_signoff.rc; \
+	  signoff run signoff/bias_mirror.toml > build/bias_mirror_signoff.log 2>&1; echo $$? > build/bias_mirror_signoff.rc; \
+	  signoff run signoff/power_control.toml > build/power_control_signoff.log 2>&1; echo $$? > build/power_control_signoff.rc ) & cells=$$!; \
 	signoff run signoff/emeladder.toml; whole=$$?; \
-	wait $$array; part=$$?; \
-	cat build/msb_array_signoff.log; \
-	test $$whole -eq 0 && test $$part -eq 0
+	wait $$cells; \
+	cat build/msb_array_signoff.log build/bias_mirror_signoff.log build/power_control_signoff.log; \
+	test $$whole -eq 0 && test "$$(cat build/msb_array_signoff.rc build/bias_mirror_signoff.rc build/power_control_signoff.rc)" = "$$(printf '0\n0\n0')"
 
 # recorded runs for the review's findings and the block benches, outside CI
 RECORD := $(PYTHON) scripts/record_run.py

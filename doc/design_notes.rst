@@ -574,3 +574,13 @@ named in the closing note repeats them on the committed sheets.
    while VDD ramped with no reference current and the reference node
    floated. A 1 TOhm shunt at every node did not help. The absent reference
    is now modelled with 1 nA of leakage.
+
+7. Recovery after the reference drops out. In power_iref, IREF leaves for
+   6 us and comes back at 45 us with code 1023 held and EN high. 12 us to
+   13 us later the output still reads 107.6 uA at tt and 111.8 uA at fast
+   instead of 102.2 uA, and the wake-up from a power-up into OFF (EN rising
+   at 25 us) took 10.8 us at tt, 11.6 us at slow_hot and more than the
+   13 us window at fast, against 10 us. These come from signoff sim runs of
+   power_iref at each corner on the working tree with the built timers. The
+   cause of the slow recovery after a dropout was not found; it is printed
+   (wake_iref_us) and judged by no row yet.
