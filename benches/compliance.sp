@@ -23,6 +23,10 @@ Xload IOUT load_drive 0 pin_load
 * Find the start point at code 0 from the core's typical start point. It only
 * seeds the nodesets, so a fallback there is printed but not judged.
 echo "compliance: start point, pin end 0"
+* Solve the start point at reltol 1e-4: at slow the core found no operating point at
+* 1e-5 from the typical start point in any stepping. Every measured point after the
+* reset below is solved at 1e-5 again, from this one's nodesets.
+option reltol=1e-4
 op
 let supply_now = v(VDD)
 let high_end = supply_now - 0.8

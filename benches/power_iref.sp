@@ -44,7 +44,9 @@ Vload load_drive 0 0.9023
 
 Xdut VDD VDDD 0 IREF IOUT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 UPDATE RST_N EN emeladder
 
-.option method=gear reltol=1e-4
+* gmin at 1e-10 S, which adds at most 0.3 nA a junction: with the default the run stopped
+* with timestep too small at 1.6 us at slow, VDD at 0.95 V with no reference current
+.option method=gear reltol=1e-4 gmin=1e-10
 .save v(IOUT) v(load_drive) v(IREF)
 
 .control

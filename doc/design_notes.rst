@@ -542,8 +542,9 @@ named in the closing note repeats them on the committed sheets.
    in dynamic and true gmin stepping, source stepping and the transient
    operating point: gmin held the weakly charged timer node low, so the
    whole core had to change state as gmin fell. The timers are now held at
-   VDD in OFF and run out towards VSS through VBN-gated sinks (behind a
-   switch, so that they draw nothing in OFF), which agrees with gmin.
+   VDD in OFF and run out towards VSS through NMOS sinks (behind a switch,
+   so that they draw nothing in OFF), which agrees with gmin. The sinks
+   mirror 1/16 of the VBP leg (item 5).
    scripts/nodesets.py gives power_control's nets their levels with EN high
    for the solve from zero, and takes them from the start point after that,
    so every dnl point converges without a fallback again.
@@ -562,9 +563,17 @@ named in the closing note repeats them on the committed sheets.
      NODE had settled, and 1.09 uA was sourced at tt;
    - 1 um sinks (1 pF and 2 pF): sourcing at most 25 nA, but the wake at
      code 0 after VDDD's arrival took 12.3 us at fast;
-   - 1.5 um sinks with 1.4 pF for the return: 1.08 uA sourced at tt.
+   - 1.5 um sinks with 1.4 pF for the return: 1.08 uA sourced at tt;
+   - 1 um VBN-gated sinks again, with OK_B slowed (item 3): 910 nA sourced
+     and v(IREF) 1.52 V at slow, because the VBN-gated sinks run fastest
+     there;
+   - sinks mirrored from the VBP leg (0.6 uA at every corner), 1 pF and
+     2 pF: sourcing at most 25 nA and v(IREF) at most 1.49 V at tt, slow_hot
+     and fast, but the wake at code 0 after VDDD's arrival takes 10.7 us to
+     11.3 us and the EN-rising wake 12.1 us to 13 us.
 
-   The third is built. The sourcing limit and the wake-up limit pull the
+   The last is built, because it keeps the output from sourcing at every
+   corner run. The sourcing limit and the wake-up limit pull the
    return's timer in opposite directions across the corners, because a
    timer runs on a current whose spread over the corners is about 1.7 to 1,
    while NODE's settling does not follow it. A release of the return that
@@ -572,8 +581,10 @@ named in the closing note repeats them on the committed sheets.
 
 6. The IREF-late bench at slow stopped with "timestep too small" at 1.6 us,
    while VDD ramped with no reference current and the reference node
-   floated. A 1 TOhm shunt at every node did not help. The absent reference
-   is now modelled with 1 nA of leakage.
+   floated. Neither a 1 TOhm shunt at every node, 1 nA of leakage in the
+   absent reference nor a 5 ns largest step helped. gmin at 1e-10 S (at most
+   0.3 nA a junction) and trapezoidal integration both ran through, and the
+   bench now sets gmin, with the 1 nA of leakage kept.
 
 7. Recovery after the reference drops out. In power_iref, IREF leaves for
    6 us and comes back at 45 us with code 1023 held and EN high. 12 us to

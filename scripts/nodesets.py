@@ -29,7 +29,7 @@ POWER_NETS = {
         "enb": "0", "el": "vdd", "elb": "0", "db": "0", "dbb": "vdd", "bb": "0", "bbb": "vdd",
         "off0": "0", "n1": "0", "n2": "0", "s1": "vdd", "d1": "0", "d1b": "vdd", "s2": "vdd", "d2": "0",
         "d2b": "vdd", "tc": "0", "tcb": "vdd", "tcc": "0", "tc2": "0", "tc2b": "vdd", "tc2c": "0",
-        "tcn": "0", "tq": "0", "gs": "0", "os": "vdd", "rs": "vdd", "hs": "vdd/2", "bs": "vdd/2",
+        "tcn": "0", "tq": "0", "tm": "0.9", "gs": "0", "os": "vdd", "rs": "vdd", "hs": "vdd/2", "bs": "vdd/2",
         "h1": "vdd", "h2": "vdd", "u1": "vdd*1/8", "u2": "vdd*2/8", "u3": "vdd*3/8", "u4": "vdd*4/8", "u5": "vdd*5/8",
         "u6": "vdd*6/8", "u7": "vdd*7/8", "b1": "vdd*1/8", "b2": "vdd*2/8", "b3": "vdd*3/8", "b4": "vdd*4/8", "b5": "vdd*5/8",
         "b6": "vdd*6/8", "b7": "vdd*7/8",
@@ -123,12 +123,15 @@ def main():
         if cell in FREE_CELLS or "[" in net:
             continue
         if cell in POWER_NETS and net in POWER_NETS[cell]:
-            # fixed for the solve from zero, then taken from the start point like any other net
-            if args.start:
+            # the pull-up stacks and floating series nodes are taken from the start point once
+            # there is one, and the logic nets keep their levels, which follow the corner's supply
+            if args.start and re.fullmatch(r"[ub]\d|hs|bs|tm", net):
                 captured.append(name)
             else:
                 fixed.append((name, POWER_NETS[cell][net]))
-                recorded.append(name)
+                if not args.start:
+                    # the start point records their levels too
+                    recorded.append(name)
         elif cell == "power_control":
             sys.exit(f"nodesets: power_control net {net} has no level in POWER_NETS")
         elif cell in LATCH_NETS and net in LATCH_NETS[cell]:

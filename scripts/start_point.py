@@ -42,7 +42,10 @@ def main():
 
     # code 0 with the pin at 0.8 V, from zero
     deck = ["emeladder start point: the core at typical from zero"]
-    deck += characterise.core_lines(header, netlist, nodesets=nodesets.resolve())
+    # no nodesets: with power_control in the core, the solve from zero converged without them
+    # and failed in every stepping with them, depending on the order of the netlist's devices
+    deck += [line for line in characterise.core_lines(header, netlist, nodesets=nodesets.resolve())
+             if not line.startswith(".include") or str(nodesets.resolve()) not in line]
     deck += ["Xload IOUT load_drive 0 pin_load", ".option reltol=1e-4", ".control", "op",
              "let offset = v(xdut.xloop.node) - v(xdut.xloop.dumpbus)", "echo value offset $&offset"]
     deck += [f"echo value {name} $&v({net})" for name, net in captured]
