@@ -77,7 +77,9 @@ proc place {def name x y} {
     identify $name
 }
 
-# Rows of devices, bottom to top, each a kind and its devices as name, w, l, drain, gate, source, body
+# Rows of devices, bottom to top, each a kind and its devices as name, w, l, drain, gate, source, body.
+# MC3 is drawn as two 15 um halves in parallel, because the kit's generator hangs on a finger of
+# 29 um or more. LVS merges the halves into the schematic's single 30 x 30 um device.
 set rows [subst -nocommands -nobackslashes {
     {n {
         MNE   1   0.45 ENB  EN   VSS VSS
@@ -119,7 +121,8 @@ set rows [subst -nocommands -nobackslashes {
         MNB2  1   0.45 OFF_B ON  VSS VSS
         MNB3  1   0.45 OFF_B D2B VSS VSS
         MNB4  1   0.45 OK_B OFF_B VSS VSS
-        MC3   15  15   VSS  OK_B VSS VSS
+        MC3A  15  30   VSS  OK_B VSS VSS
+        MC3B  15  30   VSS  OK_B VSS VSS
     }}
     {p {
         MPS1  0.5 10   S1   OFF0 VDD VDD
@@ -136,7 +139,10 @@ set rows [subst -nocommands -nobackslashes {
     }}
     {n {
         MTE   1   0.45 TC   D1B  TCN  VSS
-        MTN   $timer_sink_width 8 TCN VBN VSS VSS
+        MTN   $timer_sink_width 8 TCN TM VSS VSS
+        MTD   1   8    TM   TM   VSS VSS
+        MTQ   $second_sink_width 8 TQ TM VSS VSS
+        MTS   1   0.45 TC2  TCB  TQ  VSS
         MNT4  0.5 4    TCB  TC   VSS VSS
         MNT5  1   0.45 TCC  TCB  VSS VSS
         MNG1  2   0.45 OFF_G D1B GS  VSS
@@ -144,14 +150,13 @@ set rows [subst -nocommands -nobackslashes {
         MNO1  1   0.45 ON   OFF0 VSS VSS
         MNO2  1   0.45 ON   TCC  VSS VSS
         MNO3  2   0.45 OFF  ON   VSS VSS
-        MTS   1   0.45 TC2  TCB  TQ  VSS
-        MTQ   $second_sink_width 8 TQ VBN VSS VSS
         MNT6  0.5 4    TC2B TC2  VSS VSS
         MNT7  1   0.45 TC2C TC2B VSS VSS
         MNR1  1   0.45 OK_R OFF0 VSS VSS
         MNR2  1   0.45 OK_R TC2C VSS VSS
     }}
     {p {
+        MTP   2   8    TM   VBP  VDD VDD
         MTR   1   0.45 TC   D1B  VDD VDD
         MPT4  0.5 4    TCB  TC   VDD VDD
         MPT5  2   0.45 TCC  TCB  VDD VDD
@@ -423,8 +428,7 @@ foreach {name side net} [list CT2 $second_timer_side TC2 CT $timer_side TC] {
     set cap_y [expr {$cap_y + 2 * $half + 4.0}]
 }
 
-# Draw the spines and label the ports at their tops. VBP reaches no device since the timers run
-# from VBN, so its spine is a stub that only carries the pin.
+# Draw the spines and label the ports at their tops
 foreach net $spine_nets {
     if {![info exists spine_ys($net)]} { set spine_ys($net) [list 0.0] }
     set low [tcl::mathfunc::min {*}$spine_ys($net)]

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {Power control} -200 -1700 0 0 0.5 0.5 {}
-T {VBP feeds nothing here since the timers run from VBN. It stays a port of the cell.} -200 -1440 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -1600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -1570 0 0 {name=p2 lab=VDDD}
 C {iopin.sym} -200 -1540 0 0 {name=p3 lab=VSS}
@@ -494,18 +493,19 @@ N 2260 0 2290 0 {lab=OK_B}
 N 2290 0 2320 0 {lab=OK_B}
 N 2290 0 2290 110 {lab=OK_B}
 N 2290 110 2340 110 {lab=OK_B}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2360 110 0 0 {name=MC3 l=15u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2360 110 0 0 {name=MC3 l=30u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 80 0 1 {name=l250 lab=VSS}
 C {lab_pin.sym} 2380 110 0 1 {name=l251 lab=VSS}
 C {lab_pin.sym} 2380 140 0 1 {name=l252 lab=VSS}
 T {bias legs off from the second delay, so they go last,} 1840 220 0 0 0.2 0.2 {}
 T {and released without the timer} 1840 245 0 0 0.2 0.2 {}
-T {OK_B rises slowly through MPB4 (0.5/20 um) into the gate of MC3 (15 x 15 um), and falls fast through MNB4.} 1840 280 0 0 0.2 0.2 {}
+T {OK_B rises slowly through MPB4 (0.5/20 um) into the gate of MC3 (30 x 30 um), and falls fast through MNB4.} 1840 280 0 0 0.2 0.2 {}
 T {Released in 1 ns, MVS in bias_mirror lifted its drain by 2 V, which lifted v(IREF) through MCP to 1.58 V at slow.} 1840 305 0 0 0.2 0.2 {}
+T {MC3 was 15 x 15 um, and v(IREF) still reached 1.52 V at slow at the release, above its 1.5 V limit.} 1840 330 0 0 0.2 0.2 {}
 
 T {release timer} -40 380 0 0 0.3 0.3 {}
-T {MTE keeps the VBN-gated sink off TC's reset} 200 750 0 0 0.2 0.2 {}
-T {in power-down. MTN drew about 0.5 uA against MTR.} 200 775 0 0 0.2 0.2 {}
+T {MTE keeps the sink MTN off TC} 200 750 0 0 0.2 0.2 {}
+T {while MTR holds it at VDD.} 200 775 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 550 0 0 {name=MTR l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 700 0 0 {name=MTE l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 800 0 0 {name=MTN l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -521,7 +521,7 @@ C {lab_pin.sym} 120 750 0 1 {name=l174 lab=TCN}
 C {lab_pin.sym} 120 800 0 1 {name=l253 lab=VSS}
 C {lab_pin.sym} 120 830 0 1 {name=l254 lab=VSS}
 C {lab_pin.sym} 80 700 0 0 {name=l175 lab=D1B}
-C {lab_pin.sym} 80 800 0 0 {name=l255 lab=VBN}
+C {lab_pin.sym} 80 800 0 0 {name=l255 lab=TM}
 C {lab_pin.sym} 280 700 0 1 {name=l176 lab=VSS}
 C {lab_pin.sym} 420 540 0 1 {name=l177 lab=VDD}
 C {lab_pin.sym} 420 570 0 1 {name=l178 lab=VDD}
@@ -558,12 +558,31 @@ N 520 620 520 670 {lab=TCB}
 N 580 600 580 620 {lab=TCC}
 N 580 620 580 640 {lab=TCC}
 N 580 620 640 620 {lab=TCC}
-T {MTR holds TC at VDD while D1B is low, and MTN runs it down through MTE from VBN once D1B rises,} -40 900 0 0 0.2 0.2 {}
+T {MTR holds TC at VDD while D1B is low, and MTN runs it down through MTE from TM once D1B rises,} -40 900 0 0 0.2 0.2 {}
 T {so the timer runs only once the bias is back.} -40 925 0 0 0.2 0.2 {}
 T {Both timers run down towards VSS, as gmin pulls them. Charged up from VBP instead, they were held} -40 960 0 0 0.2 0.2 {}
 T {low by gmin, and the core's operating point failed in every gmin and source stepping with nodesets.} -40 985 0 0 0.2 0.2 {}
 T {CT 26 x 26 um, about 1 pF. The widths of MTN and MTQ and the sizes of CT and CT2 follow corner runs.} -40 1020 0 0 0.2 0.2 {}
-T {MTN and MTQ are 1 um wide to slow both timers, because at 2 um the return was released before NODE had settled.} -40 1045 0 0 0.2 0.2 {}
+T {MTN and MTQ mirror MTD one to one, so each timer sinks about 0.6 uA.} -40 1045 0 0 0.2 0.2 {}
+
+T {timer current} -40 1120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1220 0 0 {name=MTP l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1340 0 0 {name=MTD l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1190 0 1 {name=l256 lab=VDD}
+C {lab_pin.sym} 120 1220 0 1 {name=l257 lab=VDD}
+C {lab_pin.sym} 80 1220 0 0 {name=l258 lab=VBP}
+C {lab_pin.sym} 120 1280 0 1 {name=l259 lab=TM}
+C {lab_pin.sym} 120 1340 0 1 {name=l260 lab=VSS}
+C {lab_pin.sym} 120 1370 0 1 {name=l261 lab=VSS}
+N 120 1250 120 1280 {lab=TM}
+N 120 1280 120 1310 {lab=TM}
+N 60 1280 120 1280 {lab=TM}
+N 60 1280 60 1340 {lab=TM}
+N 60 1340 80 1340 {lab=TM}
+T {MTP (2/8 um) copies about 1/16 of the 10 uA VBP leg into the diode MTD, which MTN and MTQ mirror.} -40 1420 0 0 0.2 0.2 {}
+T {Run from VBN, the timer sinks drew most at slow and least at fast. The return was then released} -40 1445 0 0 0.2 0.2 {}
+T {before NODE had settled at slow, and the wake-up took 12.3 us at fast against 10 us.} -40 1470 0 0 0.2 0.2 {}
+T {In power-down VBP sits at VDD, so the copy draws nothing.} -40 1495 0 0 0.2 0.2 {}
 
 T {OFF_G = NAND(D1B, TCB)} 760 380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 540 0 0 {name=MPG1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -646,7 +665,7 @@ C {lab_pin.sym} 1820 550 0 1 {name=l218 lab=VDD}
 C {lab_pin.sym} 1820 700 0 1 {name=l219 lab=VSS}
 C {lab_pin.sym} 1820 800 0 1 {name=l217 lab=VSS}
 C {lab_pin.sym} 1820 830 0 1 {name=l220 lab=VSS}
-C {lab_pin.sym} 1780 800 0 0 {name=l221 lab=VBN}
+C {lab_pin.sym} 1780 800 0 0 {name=l221 lab=TM}
 C {lab_pin.sym} 1780 550 0 0 {name=l222 lab=D1B}
 C {lab_pin.sym} 1780 700 0 0 {name=l223 lab=TCB}
 C {lab_pin.sym} 1980 700 0 1 {name=l224 lab=VSS}
