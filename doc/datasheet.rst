@@ -122,15 +122,20 @@ Plots of these sequences are not drawn yet.
      - 50 nA
    * - current sourced into IOUT at any entry or release, 1 us average
      - 25 nA
-     - see closing note
+     - 25 nA (tt)
      - 50 nA
    * - wake-up after VDDD arrives, to I(0) within 50 nA
-     - 8.4 us
-     - 12.3 us (fast), missed
+     - 10.7 us to 13.5 us
+     - 15 us (fast), missed
+     - 10 us
+   * - wake-up at EN rising after a power-up into OFF, to code 1023 within
+       0.5 LSB
+     - 12.1 us to 13 us
+     - 13 us or more, missed
      - 10 us
    * - peak v(IREF) through every sequence
-     - 1.40 V
-     - 1.40 V
+     - 1.46 V
+     - above 1.5 V at slow, missed
      - 1.5 V
 
 Entry takes about 0.3 us: the steering and the keep-alive return go first,

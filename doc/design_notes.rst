@@ -547,7 +547,13 @@ named in the closing note repeats them on the committed sheets.
    mirror 1/16 of the VBP leg (item 5).
    scripts/nodesets.py gives power_control's nets their levels with EN high
    for the solve from zero, and takes them from the start point after that,
-   so every dnl point converges without a fallback again.
+   so every dnl point converges without a fallback again. The series nodes
+   that the OFF inputs added between off transistors in the steering cells
+   (SGON2, SGDUMP2, PGON) float in one of the two switch states, and with
+   rail nodesets every point with the ladder legs at the dump bus stepped
+   gmin at slow_hot (20 fallbacks in the dnl bench). They are left to the
+   captured start point, and a dnl run at slow_hot then needed no fallback
+   at any measured point.
 
 5. The wake-up. The wake-up is set by VBC and by VBN. As VBC rises and the
    branches start, the unit drains of about 370 VBN-gated devices rise from

@@ -13,13 +13,11 @@ LATCH_NETS = {
     "steer_branch": {
         "inb": "vddd*(1-{b})", "q": "vdd*{b}", "qb": "vdd*(1-{b})",
         "gon": "vdd*{b}", "gdump": "vdd*(1-{b})", "sgon": "vdd*{b}", "sgdump": "vdd*(1-{b})",
-        "sgon2": "vdd*{b}", "sgdump2": "vdd*(1-{b})",
     },
     "steer_leg": {
         "inb": "vddd*(1-{b})", "q": "vdd*{b}", "qb": "vdd*(1-{b})",
         "gon": "vdd*{b}", "gdump": "vdd*(1-{b})", "ngon": "vdd*{b}", "bgon": "vdd*(1-{b})",
         "ngdump": "vdd*(1-{b})", "bgdump": "vdd*{b}", "sgon": "0", "sgdump": "0",
-        "pgon": "vdd*{b}", "sgdump2": "0",
     },
 }
 
