@@ -118,11 +118,13 @@ plots: all
 	$(RECORD) datasheet_compliance compliance --config signoff/emeladder.toml --corners slow --jobs 1
 	$(RECORD) datasheet_settling settling --config signoff/emeladder.toml --corners slow --jobs 1
 	$(RECORD) datasheet_stability stability --config signoff/emeladder.toml --corners tt,slow,slow_hot,fast --jobs 1
+	$(RECORD) datasheet_power power_en --config signoff/emeladder.toml --corners tt --jobs 1
 	$(PYTHON) scripts/plots/compliance.py datasheet_compliance
 	$(PYTHON) scripts/plots/settling.py datasheet_settling
 	$(PYTHON) scripts/plots/stability.py datasheet_stability
 	$(PYTHON) scripts/plots/msb_array_layout.py build/layout/msb_array.gds
 	$(PYTHON) scripts/plots/sweep.py sweep_1024
+	$(PYTHON) scripts/plots/power.py datasheet_power
 
 # carries of the core with the drawn array extracted with wire resistance
 .PHONY: dnl_rc

@@ -37,7 +37,7 @@ Vload load_drive 0 PWL(0 0.8 7u 0.8 7.001u 0.9023 22u 0.9023 22.5u {vdd - 0.8} 2
 Xdut VDD VDDD 0 IREF IOUT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 UPDATE RST_N EN emeladder
 
 .option method=gear reltol=1e-4
-.save v(IOUT) v(load_drive) v(IREF) i(Vvdd)
+.save v(IOUT) v(load_drive) v(IREF) i(Vvdd) v(EN) v(VDDD)
 
 .control
 tran 10n 42u
@@ -96,5 +96,10 @@ let outside = (time gt 30u) * (abs(ipin - i_on) gt 50n)
 let last_out = vecmax(outside * time)
 let wake_en_us = (last_out - 30u) * 1e6
 echo "wake_en_us = $&wake_en_us"
+
+* the sequence for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata power_en_wave.txt v(EN) v(VDDD) v(IOUT) v(load_drive)
 .endc
 .end
