@@ -21,9 +21,9 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # type out the logic stimuli of the whole-IP benches (committed with their generator)
 .PHONY: stimuli
 stimuli:
-	$(PYTHON) benches/code_stimulus.py --codes 0,1023,512,511,1,2,4,8,16,32,64,0 --start-us 13 --window-us 4 --reset-us 12 --pin 0.8 --output benches/function_stimulus.spice
-	$(PYTHON) benches/code_stimulus.py --codes 1023,0,511,512,511 --start-us 14 --window-us 8 --reset-us 12 --output benches/settling_stimulus.spice
-	$(PYTHON) benches/code_stimulus.py --codes 1023,0 --start-us 13 --window-us 3 --reset-us 12 --pin 0.8 --output benches/supply_stimulus.spice
+	$(PYTHON) benches/code_stimulus.py --codes 0,1023,512,511,1,2,4,8,16,32,64,0 --start-us 25 --window-us 4 --reset-us 24 --pin 0.8 --output benches/function_stimulus.spice
+	$(PYTHON) benches/code_stimulus.py --codes 1023,0,511,512,511 --start-us 26 --window-us 8 --reset-us 24 --output benches/settling_stimulus.spice
+	$(PYTHON) benches/code_stimulus.py --codes 1023,0 --start-us 25 --window-us 3 --reset-us 24 --pin 0.8 --output benches/supply_stimulus.spice
 
 logic: build/logic/emeladder_logic.spice
 

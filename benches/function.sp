@@ -16,11 +16,15 @@ Xdut VDD VDDD 0 IREF IOUT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 UPDATE RST_N EN emeladde
 * EN tied high through 1 kOhm, so it follows VDDD
 Ren VDDD EN 1k
 
-.option method=gear reltol=1e-4
+* reset until 24 us and the first code at 25 us, after the wake-up that follows
+* VDDD's arrival (up to 15 us after the release, datasheet: Power-up, power-down and EN)
+
+* KLU: at slow, Sparse spent 89 s factoring what KLU factors in 1.2 s (design notes)
+.option method=gear reltol=1e-4 klu
 .save v(IOUT) v(load_drive) v(IREF)
 
 .control
-tran 10n 61u
+tran 10n 73u
 let ipin = (v(load_drive) - v(IOUT)) / 1k
 meas tran iref_peak max v(IREF) from=0 to=12u
 echo "iref_peak_v = $&iref_peak"
@@ -32,7 +36,7 @@ let current = codes * 0
 let pin = codes * 0
 let k = 0
 while k < count
-  let t_from = 13u + k * 4u + 3.5u
+  let t_from = 25u + k * 4u + 3.5u
   let t_to = t_from + 0.5u
   let ia = -1
   let va = -1

@@ -46,7 +46,8 @@ Xdut VDD VDDD 0 IREF IOUT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 UPDATE RST_N EN emeladde
 
 * gmin at 1e-10 S, which adds at most 0.3 nA a junction: with the default the run stopped
 * with timestep too small at 1.6 us at slow, VDD at 0.95 V with no reference current
-.option method=gear reltol=1e-4 gmin=1e-10
+* KLU: at slow, Sparse spent 89 s factoring what KLU factors in 1.2 s (design notes)
+.option method=gear reltol=1e-4 gmin=1e-10 klu
 .save v(IOUT) v(load_drive) v(IREF)
 
 .control

@@ -30,7 +30,8 @@ Vload load_drive 0 0.8
 
 Xdut VDD VDDD 0 IREF IOUT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 UPDATE RST_N EN emeladder
 
-.option method=gear reltol=1e-4
+* KLU: at slow, Sparse spent 89 s factoring what KLU factors in 1.2 s (design notes)
+.option method=gear reltol=1e-4 klu
 .save v(IOUT) v(load_drive) v(IREF) v(VDDD) v(xdut.xcore.xloop.xpower.off0)
 
 .control

@@ -15,11 +15,15 @@ Xdut VDD VDDD 0 IREF IOUT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 UPDATE RST_N EN emeladde
 * EN tied high through 1 kOhm, so it follows VDDD
 Ren VDDD EN 1k
 
-.option method=gear reltol=1e-4
+* reset until 24 us and the first code at 25 us, after the wake-up that follows
+* VDDD's arrival (up to 15 us after the release, datasheet: Power-up, power-down and EN)
+
+* KLU: at slow, Sparse spent 89 s factoring what KLU factors in 1.2 s (design notes)
+.option method=gear reltol=1e-4 klu
 .save v(IOUT)
 
 .control
-tran 10n 54.2u
+tran 10n 66.2u
 * write the step for the datasheet plot
 set wr_singlescale
 set wr_vecnames
@@ -28,7 +32,7 @@ wrdata settling_iout.txt v(IOUT)
 * UPDATE edges: 0 to 1023, 1023 to 0, 0 to 511 (not timed), 511 to 512, 512 to 511.
 * Each final value is the mean of the last microsecond of an 8 us window, more
 * than three settling times after its edge.
-compose edges values 14.2u 22.2u 38.2u 46.2u
+compose edges values 26.2u 34.2u 50.2u 58.2u
 compose kinds values 0 0 1 1
 let full_worst = 0
 let carry_worst = 0

@@ -14,18 +14,22 @@ Xdut VDD VDDD 0 IREF IOUT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 UPDATE RST_N EN emeladde
 * EN tied high through 1 kOhm, so it follows VDDD
 Ren VDDD EN 1k
 
-.option method=gear reltol=1e-4
+* reset until 24 us and the first code at 25 us, after the wake-up that follows
+* VDDD's arrival (up to 15 us after the release, datasheet: Power-up, power-down and EN)
+
+* KLU: at slow, Sparse spent 89 s factoring what KLU factors in 1.2 s (design notes)
+.option method=gear reltol=1e-4 klu
 .save i(Vvdd) i(Vvddd) v(IOUT) v(load_drive)
 
 .control
-tran 10n 19u
+tran 10n 31u
 
 * supply current drawn, averaged at the end of each code's window
 let idd = -(i(Vvdd) + i(Vvddd))
 let full = -1
 let zero = -1
-meas tran full avg idd from=15.5u to=16u
-meas tran zero avg idd from=18.5u to=19u
+meas tran full avg idd from=27.5u to=28u
+meas tran zero avg idd from=30.5u to=31u
 if full = -1
   echo "supply: no current measured at code 1023"
   quit 1

@@ -68,7 +68,10 @@ Using it
 Feed IREF with 10 uA from the start of the supply ramp. The reference leg
 conducts with VDD absent, so IREF stays below 1.5 V while VDD rises. Hold
 RST_N low until both supplies are up. The output then sinks the zero-code
-current, at most 50 nA.
+current, at most 50 nA, once the wake-up that follows VDDD's arrival is over
+(up to 15 us after the VDDD detector releases OFF, see Power-up, power-down
+and EN). The benches of the table below write their first code 25 us after
+the start of a 10 us supply ramp.
 
 Set D and give UPDATE a rising edge. D must be stable 25 ns before the edge and
 may change at once after it, and UPDATE may run at up to 20 MHz. RST_N must be

@@ -551,9 +551,21 @@ named in the closing note repeats them on the committed sheets.
    that the OFF inputs added between off transistors in the steering cells
    (SGON2, SGDUMP2, PGON) float in one of the two switch states, and with
    rail nodesets every point with the ladder legs at the dump bus stepped
-   gmin at slow_hot (20 fallbacks in the dnl bench). They are left to the
-   captured start point, and a dnl run at slow_hot then needed no fallback
-   at any measured point.
+   gmin at slow_hot (20 fallbacks in the dnl bench). They were then left to
+   the captured start point, and a dnl run at slow_hot needed no fallback
+   at any measured point. But the start point is taken at code 0, so at
+   codes with a leg's or a branch's line high those nodesets were far from
+   the rail that then drives the node: in the clean-clone CI run of 8f88a95
+   (stopped after 30 minutes) the dnl bench's mismatch samples at tt failed
+   every fallback, transient operating point included, at code 1023 and
+   other high codes, and each sample ran for more than 20 minutes. The
+   branch's SGON2 and SGDUMP2, which the OFF switch joins to SGON and SGDUMP
+   in normal operation, again follow their switch line as those do. The
+   leg's PGON and SGDUMP2 take their rail while the leg's line is high and
+   the start point while it is low (scripts/nodesets.py, HALF_DRIVEN_NETS).
+   With that, signoff sim runs of the dnl bench on the working tree solved
+   both mismatch samples at tt without a fallback, and slow_hot without a
+   fallback at any point.
 
 5. The wake-up. The wake-up is set by VBC and by VBN. As VBC rises and the
    branches start, the unit drains of about 370 VBN-gated devices rise from
@@ -601,3 +613,26 @@ named in the closing note repeats them on the committed sheets.
    power_iref at each corner on the working tree with the built timers. The
    cause of the slow recovery after a dropout was not found; it is printed
    (wake_iref_us) and judged by no row yet.
+
+8. Whole-IP transients at slow. In the clean-clone CI run of 8f88a95 the
+   function bench at slow was still running after 28 minutes, while tt,
+   slow_hot and fast had finished in about 7. ngspice's rusage over the
+   first 4 us of that bench showed the same iterations and time points at
+   slow and at tt (1969 and 1679 iterations, 501 and 462 accepted points),
+   but 89 s of factoring at slow against 3.4 s at tt: at -40 C the
+   power-down logic's nearly idle nodes leave small pivots, and Sparse 1.3
+   reorders and fills in. With KLU as the linear solver the same 4 us took
+   20 s instead of 120 s. The whole-IP transient benches (function,
+   settling, supply and the three power benches) now run with KLU. The
+   power benches at slow then gave every printed figure to the last digit
+   of the Sparse runs (power_en, power_iref and power_vddd at slow), in 131
+   s to 223 s instead of 14 to 19 minutes.
+
+9. Codes written during the wake-up. The function bench's first code-0
+   window ended at 17 us, within the wake-up that follows VDDD's arrival
+   (item 5), so code 0 read 82.8 nA there at tt and ladder_bit_weights,
+   taken against that window, read 0.81 LSB (limit 0.5 LSB). The
+   function, settling and supply benches now hold RST_N low until 24 us and
+   write their first code at 25 us, more than 5 us after the slowest
+   wake-up that the power benches gave, and the datasheet asks the same of
+   a user.

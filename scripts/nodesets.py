@@ -13,12 +13,20 @@ LATCH_NETS = {
     "steer_branch": {
         "inb": "vddd*(1-{b})", "q": "vdd*{b}", "qb": "vdd*(1-{b})",
         "gon": "vdd*{b}", "gdump": "vdd*(1-{b})", "sgon": "vdd*{b}", "sgdump": "vdd*(1-{b})",
+        "sgon2": "vdd*{b}", "sgdump2": "vdd*(1-{b})",
     },
     "steer_leg": {
         "inb": "vddd*(1-{b})", "q": "vdd*{b}", "qb": "vdd*(1-{b})",
         "gon": "vdd*{b}", "gdump": "vdd*(1-{b})", "ngon": "vdd*{b}", "bgon": "vdd*(1-{b})",
         "ngdump": "vdd*(1-{b})", "bgdump": "vdd*{b}", "sgon": "0", "sgdump": "0",
     },
+}
+
+# series nodes between two switches that are driven to a rail while their switch line is
+# high and float between two off transistors while it is low: the rail, or the start point
+# of their pin end, which is taken at code 0 with every line low
+HALF_DRIVEN_NETS = {
+    "steer_leg": {"pgon": "vdd", "sgdump2": "0"},
 }
 
 # power-down logic and the OFF lines, at their levels with EN high, VDDD and the bias present
@@ -140,8 +148,10 @@ def main():
 
     # a branch common node, and the switches' node above the switch cascode, sit at the
     # pin while the branch is on, or below their dump level, which caps them
-    steered, switched = {}, {}
+    steered, switched, half_driven = {}, {}, {}
     for name, cell, net, bindings in found:
+        if cell in HALF_DRIVEN_NETS and net in HALF_DRIVEN_NETS[cell]:
+            half_driven[name] = (switch_parameter(bindings["in"]), HALF_DRIVEN_NETS[cell][net])
         if cell == "steer_branch" and net in LATCH_NETS[cell]:
             steered[bindings["com"]] = switch_parameter(bindings["in"])
         if cell == "steer_branch" and net == "comi":
@@ -173,7 +183,10 @@ def main():
         lines.append(f".nodeset v({name})={{{expression}}}")
     for index, name in enumerate(captured):
         start = f"(1-side)*low{index}+side*high{index}"
-        if name in steered or name in switched:
+        if name in half_driven:
+            bit, rail = half_driven[name]
+            lines.append(f".nodeset v({name})={{{bit}*{rail}+(1-{bit})*({start})}}")
+        elif name in steered or name in switched:
             bit = steered.get(name) or switched[name]
             lines.append(f".nodeset v({name})={{{bit}*min(pin,{start})+(1-{bit})*({start})}}")
         else:

@@ -16,7 +16,7 @@ LSB = 100e-9
 BAND = 0.5 * LSB
 LOAD_VOLTS = 1.5
 LOAD_OHMS = 1e3
-EDGES = [("0 to 1023", 14.2e-6), ("1023 to 0", 22.2e-6)]
+EDGES = [("0 to 1023", 26.2e-6), ("1023 to 0", 34.2e-6)]
 BEFORE = 0.25e-6
 AFTER = 2.5e-6
 
