@@ -44,7 +44,39 @@ else
 end
 .endc
 .include $ROOT/build/bench/core_nodesets_low.spice
-* seed the high end's start point with the low end's
+* Seed the high end's start point with the low end's, then move the pin there in
+* four steps, each seeded with the last: in mismatch samples a single step from
+* 0.8 V failed every fallback (design notes, start point at the high pin end).
+.include $ROOT/build/bench/core_nodesets_high.spice
+.control
+let step_pin = 0.8 + ($supply_text - 1.6) * 1 / 4
+alterparam side=1
+alterparam pin=$&step_pin
+alterparam drive=$&step_pin
+reset
+echo "dnl: start point, pin end 1, step 1 of 4"
+op
+.endc
+.include $ROOT/build/bench/core_nodesets_high.spice
+.control
+let step_pin = 0.8 + ($supply_text - 1.6) * 2 / 4
+alterparam side=1
+alterparam pin=$&step_pin
+alterparam drive=$&step_pin
+reset
+echo "dnl: start point, pin end 1, step 2 of 4"
+op
+.endc
+.include $ROOT/build/bench/core_nodesets_high.spice
+.control
+let step_pin = 0.8 + ($supply_text - 1.6) * 3 / 4
+alterparam side=1
+alterparam pin=$&step_pin
+alterparam drive=$&step_pin
+reset
+echo "dnl: start point, pin end 1, step 3 of 4"
+op
+.endc
 .include $ROOT/build/bench/core_nodesets_high.spice
 .control
 let high_end = $supply_text - 0.8

@@ -328,7 +328,17 @@ Start point at the high pin end
    The 40 samples of CI found every start point (sample 20 through the
    transient operating point, which seeds the nodesets and is not judged).
    A start point reached in steps of the pin from the low end is the repair
-   to try, and it is not made yet.
+   to try.
+
+   With the power-down mode in the core, the clean-clone CI run of ffed18b
+   (stopped after 27 minutes) found no start point at the high end in six
+   of its first 31 samples (5, 13, 15, 20, 22 and 26), every later point of
+   those samples then failed every fallback, and each ran for more than
+   12 minutes. The high end's start point is now reached in four steps of
+   the pin, each seeded with the last one's captured values. A signoff sim
+   run of the dnl bench at tt with five samples on the working tree then
+   solved every start point and every point of all five, sample 5 included,
+   without a fallback.
 
 DC sweeps through codes do not work
    A DC sweep that steps the switch lines along the code path needs gmin or
