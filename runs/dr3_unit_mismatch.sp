@@ -6,7 +6,7 @@ iref 0 irefs dc 10u
 rleak irefs 0 100meg
 cref irefs 0 1p
 rser irefs iref 1k
-xbias vdd 0 iref vbn vbc vbp xr vcs bias_mirror
+xbias vdd 0 iref vbn vbc vbp xr vcs 0 vdd bias_mirror
 
 * draw six arrays: 42 cascoded branches held at 1.0 V, the ladder feeds at the
 * reference unit drain, as the holder keeps them
