@@ -17,7 +17,9 @@ Xload IOUT load_drive 0 pin_load
 
 .include $ROOT/build/bench/core_nodesets.spice
 
-.option reltol=1e-5
+* pivrel 1e-2: at slow, with Sparse's default 1e-3, the zero-scale point found no operating
+* point at reltol 1e-5 from its own start point in any fallback (design notes)
+.option reltol=1e-5 pivrel=1e-2
 
 .control
 * Find the start point at code 0 from the core's typical start point. It only

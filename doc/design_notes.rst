@@ -646,3 +646,21 @@ named in the closing note repeats them on the committed sheets.
    write their first code at 25 us, more than 5 us after the slowest
    wake-up that the power benches gave, and the datasheet asks the same of
    a user.
+
+10. Operating points at slow and slow_hot after the nodeset repair. The
+    clean-clone CI run of 70158d3, with the branch's SGON2 and SGDUMP2 again
+    following their switch line (item 4), gave no value for compliance at
+    slow and slow_hot and for phase_margin at slow_hot: their first
+    operating point failed every fallback. SGON2 floats near VDD while its
+    line is low, under the leakage of MPAGON, so a nodeset at VSS there
+    was wrong. It now takes VDD while its line is high and the start point
+    while it is low, and SGDUMP2, driven to VDD at code 0, keeps the start
+    point's value. signoff sim runs on the working tree then solved
+    stability at slow and slow_hot and the dnl bench at tt (two samples)
+    and slow_hot without a fallback. The compliance bench at slow still
+    found no zero-scale point at reltol 1e-5 from its own start point, in
+    any fallback. KLU, which mended the transients (item 8), cannot take
+    the elements that nodesets add to the matrix. Sparse with a pivot ratio
+    of 1e-2 instead of its default 1e-3 solved every point of compliance at
+    slow without a fallback, and a ratio of 0.1 did not, so the bench runs
+    at 1e-2.

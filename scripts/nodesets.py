@@ -13,7 +13,6 @@ LATCH_NETS = {
     "steer_branch": {
         "inb": "vddd*(1-{b})", "q": "vdd*{b}", "qb": "vdd*(1-{b})",
         "gon": "vdd*{b}", "gdump": "vdd*(1-{b})", "sgon": "vdd*{b}", "sgdump": "vdd*(1-{b})",
-        "sgon2": "vdd*{b}", "sgdump2": "vdd*(1-{b})",
     },
     "steer_leg": {
         "inb": "vddd*(1-{b})", "q": "vdd*{b}", "qb": "vdd*(1-{b})",
@@ -24,9 +23,12 @@ LATCH_NETS = {
 
 # series nodes between two switches that are driven to a rail while their switch line is
 # high and float between two off transistors while it is low: the rail, or the start point
-# of their pin end, which is taken at code 0 with every line low
+# of their pin end, which is taken at code 0 with every line low. The branch's SGDUMP2 is
+# driven to VDD at code 0 and floats near it, under the leakage of MPAGDUMP, while its line
+# is high, so it keeps the start point's value as any other net.
 HALF_DRIVEN_NETS = {
     "steer_leg": {"pgon": "vdd", "sgdump2": "0"},
+    "steer_branch": {"sgon2": "vdd"},
 }
 
 # power-down logic and the OFF lines, at their levels with EN high, VDDD and the bias present
