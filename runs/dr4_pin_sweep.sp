@@ -17,7 +17,8 @@ Xload IOUT load_drive 0 pin_load
 
 .include $ROOT/build/bench/core_nodesets.spice
 
-.option reltol=1e-5
+* pivrel 1e-2, as in the compliance bench: at slow the start point failed every fallback
+.option reltol=1e-5 pivrel=1e-2
 
 .control
 * start point at code 0, then full scale from its nodesets
