@@ -17,11 +17,14 @@ Xload IOUT load_drive 0 pin_load
 
 .include $ROOT/build/bench/core_nodesets.spice
 
-* pivrel 1e-2, as in the compliance bench: at slow the start point failed every fallback
+* pivrel 1e-2, as in the compliance bench
 .option reltol=1e-5 pivrel=1e-2
 
 .control
-* start point at code 0, then full scale from its nodesets
+* start point at code 0, then full scale from its nodesets. As in the compliance
+* bench, the start point is solved at reltol 1e-4 (at slow it failed every fallback
+* at 1e-5), and the sweeps after the reset at 1e-5 again.
+option reltol=1e-4
 op
 .endc
 .include $ROOT/build/bench/core_nodesets_low.spice
