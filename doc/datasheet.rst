@@ -93,11 +93,19 @@ nor sources more than 10 nA at either end of the pin range, the VDD current is
 below 1 uA (the two detectors draw about 0.24 uA), and the update register
 keeps its code while VDDD is present. Tie EN to VDDD if you do not use it.
 
-The figures were simulated on the working tree with the benches
-benches/power_vddd.sp, power_en.sp and power_iref.sp, each a short transient of
-the whole IP (see the design notes, Power-down mode); the closing note of the
-issue that built the mode names the clean-clone CI run that repeats them.
-Plots of these sequences are not drawn yet.
+The figures come from the clean-clone CI run of commit 9b1fa71, which runs
+the benches benches/power_vddd.sp, power_en.sp and power_iref.sp, each a short
+transient of the whole IP with msb_array, bias_mirror and power_control
+extracted (see the design notes, Power-down mode), at the four corners. The
+plot below shows the sequence of power_en at tt.
+
+.. figure:: img/datasheet_power.png
+
+   EN, VDDD, the IOUT pin and the IOUT current through the power_en bench's
+   sequence at tt: supplies up in 5 us, code 1023 written at 7 us, EN low
+   from 14 us to 30 us with the pin moved to VDD - 0.8 V and back while OFF
+   holds, then the wake-up (record datasheet_power). The lowest panel shows
+   the current in nA against the standby_leakage limit.
 
 .. list-table::
    :header-rows: 1
@@ -121,31 +129,51 @@ Plots of these sequences are not drawn yet.
      - 10 nA
    * - IOUT with VDD up and VDDD absent, IREF on
      - 0.02 nA
-     - 1.0 nA (fast)
+     - 1.5 nA (fast)
      - 50 nA
    * - current sourced into IOUT at any entry or release, 1 us average
-     - 25 nA
-     - 25 nA (tt)
+     - 27.7 nA
+     - 27.7 nA (tt)
      - 50 nA
    * - wake-up after VDDD arrives, to I(0) within 50 nA
-     - 10.7 us to 13.5 us
-     - 15 us (fast), missed
+     - 13.3 us
+     - 14.6 us (fast), missed
      - 10 us
    * - wake-up at EN rising after a power-up into OFF, to code 1023 within
        0.5 LSB
-     - 12.1 us to 13 us
-     - 13 us or more, missed
+     - 13.0 us
+     - 13.0 us (slow_hot), missed
      - 10 us
    * - peak v(IREF) through every sequence
-     - 1.46 V
-     - above 1.5 V at slow, missed
+     - 1.45 V
+     - 1.62 V (slow), missed
      - 1.5 V
 
-Entry takes about 0.3 us: the steering and the keep-alive return go first,
-GATE and the holder's G2 about 0.1 us later, VBP and the array's cascode line
-after about 0.2 us. On release the bias lines come back at once, the steering
-and GATE after a first timer (about 2 us at tt) and the keep-alive return after
-a second one (about 4 us more), so the output sinks while it settles. Every
+The OFF lines move in this order (times at tt, from the design notes'
+signoff sim runs of the power benches):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Step
+     - entering OFF
+     - leaving OFF
+   * - steering switches and the keep-alive return
+     - at once
+     - steering with GATE; the return after a second timer, about 4 us
+       after GATE
+   * - GATE and the holder's G2
+     - about 0.1 us after the steering
+     - after a first timer, about 2 us after the bias lines
+   * - VBP and the array's cascode line (VBC)
+     - about 0.2 us after GATE, about 0.3 us in all
+     - at once
+   * - code 1023 back within 0.5 LSB (wake_up)
+     -
+     - 13.0 us after EN rises (CI run of 9b1fa71)
+
+So the output sinks while it settles and does not source. Every
 figure in this section was simulated with IREF at 10 uA only. The timers run
 on the reference current, so they stretch as it falls, and the 9 uA to 11 uA
 range of the ports table was not run for this section.
@@ -178,10 +206,10 @@ offset enters through the ladder's conductance between NODE and the dump bus.
 The unit, resistor and op-amp spreads, the branch and feed currents and the
 operating point come from ngspice runs of the drawn cells at the same corner,
 and each code gets a draw of the output current noise over 1 Hz to 10 kHz
-(1.08 nA rms at tt in the clean-clone CI run of commit 914000b). That noise is
+(1.08 nA rms at tt in the clean-clone CI run of commit 9b1fa71). That noise is
 an estimate from a .noise analysis of the bias, the array and the ladder at
 full scale, without the op-amp, M_rc and the keep-alive pair. Over 1 Hz to
-1 MHz it gives 5.18 nA in that run, against 5.17 nA from a .noise analysis of
+1 MHz it gives 5.16 nA in that run, against 5.17 nA from a .noise analysis of
 the whole core at tt in a work-tree run of commit b3f1c7a, before the netlist
 changes since, so the parts left out add little.
 
@@ -193,11 +221,11 @@ own seed, and feeds the model each copy's drawn unit thresholds and mobility
 factors and resistor values. The model predicts each copy's op-amp offset
 from the values that copy's op-amp devices drew, through slopes from its own
 follower runs, so the offset is the model's and not read from the copy's
-solution. In the clean-clone CI run of commit 914000b the worst paired
-difference at the seven MSB carries is 0.036 LSB (sample 1) and 0.034 LSB
+solution. In the clean-clone CI run of commit 9b1fa71 the worst paired
+difference at the seven MSB carries is 0.044 LSB (sample 1) and 0.036 LSB
 (sample 2), against 0.15 LSB. Over the 140 carries of each sample the model
-reads 0.020 LSB below the transistors on average, with a spread of
-0.007 LSB and 0.005 LSB.
+reads 0.026 LSB and 0.018 LSB below the transistors on average, with a
+spread of 0.008 LSB.
 
 The recorded run sweep_1024 (``make sweep``, commit 43a21a7) solves all 1024
 codes of one drawn copy at tt for each of two seeds. The transistors give a
@@ -208,8 +236,8 @@ DNL and 0.032 LSB in INL at every code.
 Curves
 ------
 
-The curves below come from the recorded runs of ``make sweep`` and ``make
-plots`` at commit 43a21a7.
+The curves below come from the recorded runs of ``make sweep`` at commit
+43a21a7, not run again since, and of ``make plots`` at commit 9b1fa71.
 
 .. figure:: img/sweep_1024.png
 

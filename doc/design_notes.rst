@@ -664,3 +664,22 @@ named in the closing note repeats them on the committed sheets.
     of 1e-2 instead of its default 1e-3 solved every point of compliance at
     slow without a fallback, and a ratio of 0.1 did not, so the bench runs
     at 1e-2.
+
+11. Records that found no operating point. After item 10, the record
+    dr4_pin_sweep (``make dr4``, runs/runs.toml, commit 78919c0) found no
+    start point at slow in any fallback, with the start point solved at
+    reltol 1e-4 and Sparse's pivot ratio at 1e-2 as in the compliance
+    bench, and crossings_compliance (``make crossings``, 9b1fa71) found no
+    operating point at ss_bcs. Both ran at b45e436, with the branch's series
+    nodes at their rails. CI's compliance bench, with the drawn cells
+    extracted, solved every corner at 9b1fa71. The cause of the two
+    failures was not found in this issue; their records keep them, and
+    signoff/pending lists them.
+
+12. The planted fault vcp_leg_switch (MBS left out of out_stage) is not
+    caught. In the clean-clone CI run of 9b1fa71 its build failed: the
+    core's start point from zero (``make nodesets``) found no operating
+    point in any fallback with the fault applied, and a build that fails is
+    no catch. ``make netlists nodesets`` on a patched clone failed the same
+    way with the nodesets of 9b1fa71 and of bf6b917. It stays in as a listed
+    miss in signoff/pending until a start point reaches the faulty core.

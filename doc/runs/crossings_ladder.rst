@@ -3,7 +3,7 @@ Run crossings_ladder
 
 Command: ``make`` target running ``signoff sim runs/runs.toml dr1_ladder --corner slow,fast_low,ss_bcs,ff_wcs --out build/runs/crossings_ladder -j 2``
 
-Commit: ef03855
+Commit: 9b1fa71
 
 Result: signoff sim finished.
 

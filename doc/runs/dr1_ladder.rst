@@ -3,7 +3,7 @@ Run dr1_ladder
 
 Command: ``make`` target running ``signoff sim runs/runs.toml dr1_ladder --corner tt,slow,slow_hot --out build/runs/dr1_ladder -j 2``
 
-Commit: 43a21a7
+Commit: 9b1fa71
 
 Result: signoff sim finished.
 

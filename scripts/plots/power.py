@@ -68,8 +68,9 @@ def main():
         print(f"{name}: {mine:.3f} nA from the waveform, {printed[name]:.3f} nA printed")
         if abs(mine - printed[name]) > 0.05 + 0.01 * abs(printed[name]):
             fail(f"{name}: the written current disagrees with the bench's printed figure")
+    # within 5 nA (0.05 LSB): the bench's meas and this mean sample the pin's steps differently
     full = window_mean(time, sink, 13e-6, 14e-6) * 1e6
-    if abs(full - printed["fs_ua"]) > 1e-3:
+    if abs(full - printed["fs_ua"]) > 5e-3:
         fail(f"code 1023: {full:.4f} uA from the waveform, {printed['fs_ua']:.4f} uA printed")
     wake = printed["wake_en_us"]
 

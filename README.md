@@ -21,38 +21,47 @@ power_control holds the whole DAC in one off state, OFF, while EN is low, while 
 
 ## Results
 
-The msb_array core is simulated from its extracted layout (capacitance only) in every whole-circuit bench and in the model's own ngspice runs, and the other blocks are schematics. msb_array's own configuration extracts it with wire resistance. The figures below come from `.ci/run` (`make test`, that is pytest and `signoff run` on both configurations) on a clean clone of commit 914000b, which took 27.0 minutes on 8 cores with one other ngspice run beside it for its first 9 minutes, with the worst corner named. A clean-clone run of 68064dc, whose later commits change the records, documents and one test's input only, gave the same figures in 22.1 minutes. emeladder is signed off (SIGNOFF PASS). msb_array stays open on one row that signoff judges on the schematic while the bias mirror in its bench has no layout, listed in `signoff/pending` with the parts of the plan not built yet. The datasheet, `doc/datasheet.rst`, gives every row at every corner.
+msb_array, bias_mirror and power_control are simulated from their extracted layouts (capacitance only) in every whole-circuit bench and in the model's own ngspice runs, and the other blocks are schematics. msb_array's own configuration extracts it with wire resistance beside the extracted bias_mirror, and bias_mirror's and power_control's own configurations extract them with capacitance. The figures below come from `.ci/run` (`make test`, that is pytest and `signoff run` on the four configurations) on a clean clone of commit 9b1fa71, which took 53.6 minutes on 8 cores while record runs shared the machine, with the worst corner named; the closing note of the power-down issue gives the time of the last clean-clone run alone on the machine. emeladder is SIGNOFF OPEN: everything that fails is on the pending list in `signoff/pending`, that is the wake-up rows and the peak v(IREF) at the release at slow of the power-down mode, bias_mirror's wake_bias at slow_hot, and the parts of the plan not built yet. The datasheet, `doc/datasheet.rst`, gives every row at every corner.
 
 | Row | Limit | Figure | Worst corner | Source | State |
 |---|---|---|---|---|---|
-| function_typical | at most 2 % | 0.116 % | tt | extracted core | met |
-| function_corners | at most 4 % | 0.132 % | slow | extracted core | met |
-| carry_dnl | at most 0.5 LSB | 0.043 LSB | fast | extracted core | met |
-| carry_dnl_mismatch | at most 0.9 LSB, 40 runs | 0.478 LSB (sample 28) | tt | extracted core | met |
-| carry_dnl_stretch (stretch) | at most 0.25 LSB | 0.029 LSB | tt | extracted core | met |
-| inl_yield | at most 1.0 LSB, 99th percentile of 500 draws | 0.697 LSB (fast, sample 1) | fast | model | met |
-| inl_stretch (stretch) | at most 0.5 LSB | 0.615 LSB (sample 1) | tt | model | missed, gates nothing |
-| gradient_inl | at most 0.25 LSB | 0.013 LSB | fast | model | met |
-| model_agreement | at most 0.15 LSB | 0.036 LSB (sample 1) | tt | model against 20 extracted-core copies | met |
-| compliance | at most 0.25 LSB | 0.086 LSB | slow | extracted core | met |
-| settling | at most 2 us | 0.60 us | slow | extracted core | met |
-| supply_current | at most 200 uA | 186.7 uA | tt | extracted core | met |
-| phase_margin | at least 55 deg | 71.7 deg | slow | extracted core | met |
+| function_typical | at most 2 % | 0.117 % | tt | extracted cells | met |
+| function_corners | at most 4 % | 0.133 % | slow | extracted cells | met |
+| carry_dnl | at most 0.5 LSB | 0.044 LSB | fast | extracted cells | met |
+| carry_dnl_mismatch | at most 0.9 LSB, 40 runs | 0.355 LSB (sample 36) | tt | extracted cells | met |
+| carry_dnl_stretch (stretch) | at most 0.25 LSB | 0.029 LSB | tt | extracted cells | met |
+| inl_yield | at most 1.0 LSB, 99th percentile of 500 draws | 0.674 LSB (fast, sample 1) | fast | model | met |
+| inl_stretch (stretch) | at most 0.5 LSB | 0.597 LSB (sample 1) | tt | model | missed, gates nothing |
+| gradient_inl | at most 0.25 LSB | 0.014 LSB | fast | model | met |
+| model_agreement | at most 0.15 LSB | 0.044 LSB (sample 1) | tt | model against 20 extracted-core copies | met |
+| compliance | at most 0.25 LSB | 0.086 LSB | slow | extracted cells | met |
+| settling | at most 2 us | 0.50 us | slow | extracted cells | met |
+| supply_current | at most 200 uA | 192.5 uA | tt | extracted cells | met |
+| phase_margin | at least 55 deg | 71.6 deg | slow | extracted cells | met |
 | logic_failures, logic_unknowns | 0 | 0 and 0 | | Icarus | met |
 | flow_setup, flow_hold | at least 0 ns | 4.007 ns and 0.104 ns | slow and fast Liberty, 5 % derate | OpenROAD flow | met |
 | flow_violations | 0 | 0 | | OpenROAD flow | met |
-| ladder_bit_weights (project) | at most 0.5 LSB | 0.018 LSB | slow_hot | extracted core | met |
-| zero_code_current (project) | at most 50 nA | 3.2 nA | slow_hot | extracted core | met |
-| zero_code_current_mismatch (project) | at most 50 nA, 40 runs | 32.7 nA (sample 20) | tt | extracted core | met |
-| iref_startup (project) | at most 1.5 V | 1.41 V | slow | extracted core | met |
-| compliance_corners (project) | at most 0.25 LSB | 0.136 LSB | fast | extracted core | met |
-| holder_phase_margin (project) | at least 55 deg | 67.8 deg | fast | extracted core | met |
-| carry_settling (project) | at most 2 us | 1.17 us | slow_hot | extracted core | met |
-| msb_array branch_match | at most 0.2 LSB | 0.036 LSB | fast | array extracted with wire resistance, bias mirror schematic | open (bias mirror not drawn) |
+| ladder_bit_weights (project) | at most 0.5 LSB | 0.017 LSB | slow_hot | extracted cells | met |
+| zero_code_current (project) | at most 50 nA | 3.2 nA | slow_hot | extracted cells | met |
+| zero_code_current_mismatch (project) | at most 50 nA, 40 runs | 30.2 nA (sample 11) | tt | extracted cells | met |
+| iref_startup (project) | at most 1.5 V | 1.34 V | slow | extracted cells | met |
+| compliance_corners (project) | at most 0.25 LSB | 0.136 LSB | fast | extracted cells | met |
+| holder_phase_margin (project) | at least 55 deg | 67.7 deg | fast | extracted cells | met |
+| carry_settling (project) | at most 2 us | 1.17 us | slow_hot | extracted cells | met |
+| standby_current (project) | at most 1 uA | 0.289 uA | fast | extracted cells | met |
+| standby_leakage (project) | at most 10 nA | 4.85 nA | fast | extracted cells | met |
+| vddd_late (project) | at most 50 nA | 1.52 nA | fast | extracted cells | met |
+| release_sourcing_vddd, _en, _iref (project) | at most 50 nA | 15.1 nA, 22.6 nA, 27.7 nA | tt | extracted cells | met |
+| vddd_late_iref, standby_iref, iref_late_iref (project) | at most 1.5 V | 1.62 V, 1.61 V, 1.61 V | slow (tt, slow_hot and fast at most 1.474 V) | extracted cells | missed, pending |
+| wake_up (project) | at most 10 us | 13.0 us | slow_hot (12.99 us at the others) | extracted cells | missed, pending |
+| wake_up_vddd (project) | at most 10 us | 14.6 us | fast (12.1 us to 13.3 us at the others) | extracted cells | missed, pending |
+| msb_array branch_match | at most 0.2 LSB | 0.037 LSB | fast | array extracted with wire resistance, bias mirror extracted | met |
+| bias_mirror wake_bias (project) | at most 8 us | 8.74 us | slow_hot (7.24 us to 7.88 us at the others) | bias mirror extracted | missed, pending |
+| power_control vddd_trip_v (project) | 0.5 V to 1.0 V | 0.61 V to 0.79 V | fast and slow | power_control extracted | met |
 
-msb_array passes DRC and LVS (350 devices, 76,330 um2) and the project's own checks of the latch-up tie distance, the wide-line spacing rules and its lead and tail-bar resistance (`scripts/lead_resistance.py` in `make layout`: every resistor lead 12.425 Ohm to 12.483 Ohm, tails within 0.006 mV of each other, with the kit's typical sheet and via resistances). The four planted faults are caught: the op-amp's Miller capacitor at a tenth by phase_margin, the unit sinks at the kit's minimum length by inl_yield, one branch's resistor pair moved off the centroid in the placement table by gradient_inl, and the thermometer decoder off by one by logic_failures.
+msb_array passes DRC and LVS (350 devices, 76,330 um2) and the project's own checks of the latch-up tie distance, the wide-line spacing rules and its lead and tail-bar resistance (`scripts/lead_resistance.py` in `make layout`: every resistor lead 12.425 Ohm to 12.483 Ohm, tails within 0.006 mV of each other, with the kit's typical sheet and via resistances). bias_mirror (298.8 um x 151.7 um, its reference and VBP legs in their own common centroid with dummies, and its MIM capacitor) and power_control (215.4 um x 169.4 um) pass DRC and LVS in their own configurations and the project's latch-up and wide-line checks in `make layout`. Four of the five planted faults are caught: the op-amp's Miller capacitor at a tenth by phase_margin, the unit sinks at the kit's minimum length by inl_yield, one branch's resistor pair moved off the centroid in the placement table by gradient_inl, and the thermometer decoder off by one by logic_failures. The fifth, the VCP leg's series switch left out, is a listed miss: its build fails at the core's start point, so it never reaches standby_current (`signoff/pending`).
 
-The crossings of commit ef03855 (`make crossings`, doc/runs/crossings_*.rst) give a full-scale change of 0.068 LSB to 0.132 LSB over the pin range, a phase margin of at least 70.1 deg, TOP within 5.3 mV of every branch's unit drains, DUMPBUS within 0.6 mV of its target and a peak v(IREF) of 1.41 V. The dnl bench with msb_array extracted with wire resistance (`make dnl_rc`, doc/runs/dnl_rc.rst, ef03855) gives 0.040 LSB of carry DNL at tt with no fallback. At slow_hot it did not finish: the wire resistors' inner nets get no nodesets, 14 of the first 18 points stepped gmin, and the run passed signoff's 30-minute limit. The records of commit 43a21a7, made from a clean clone, give the ladder legs binary within 0.012 % at slow_hot (DR1, `make dr1`), an op-amp offset sigma of 0.115 mV and 0.154 mV in two draws of twenty instances, the second above its 0.15 mV budget (DR2), a branch sigma of 0.064 % to 0.082 % with a unit gm/Id of 12.5 /V (DR3), full scale losing 0.0015 LSB between 0.80 V and 0.79 V at the pin at slow_hot (DR4), DUMPBUS within 0.56 mV of its target and moving 0.14 uV over the dumped current (`make out_stage_dump`), a peak v(IREF) of 1.41 V at slow (`make bias_startup`), and a worst |DNL| of 0.170 LSB and 0.261 LSB and a worst |INL| of 0.188 LSB and 0.468 LSB over all 1024 codes of two drawn copies on transistors, with the model within 0.038 LSB of them (`make sweep`). The 200-seed carry tail (`make carry_tail`) gave no tail: sample 95 found no start point at the pin's high end, and signoff then records no value for any sample (design notes, start point at the high pin end).
+The records were made again after the last circuit change, from clean clones. The crossings of commit 9b1fa71 (`make crossings`, doc/runs/crossings_*.rst) give the ladder legs binary within 0.0097 %, DUMPBUS within 0.575 mV of its target, a peak v(IREF) of 1.43 V, a phase margin of at least 70.1 deg, equal branches within 0.009 LSB and a full-scale change of 0.068 LSB to 0.132 LSB over the pin range at slow, fast_low and ff_wcs; at ss_bcs the compliance bench found no operating point (design notes, Power-down mode, item 11). The dnl bench at the crossings gives a carry DNL of at most 0.036 LSB, TOP within 5.4 mV of every branch's unit drains and I(0) of at most 3.8 nA. The runs of 9b1fa71 (`make runs`) give the ladder legs binary within 0.012 % at slow_hot (DR1, `make dr1`), an op-amp offset sigma of 0.115 mV and 0.154 mV in two draws of twenty instances, the second above its 0.15 mV budget (DR2), a branch sigma of 0.077 % to 0.080 % with a unit gm/Id of 12.5 /V (DR3), DUMPBUS within 0.56 mV of its target and moving 0.14 uV over the dumped current (`make out_stage_dump`), a peak v(IREF) of 1.43 V at slow (`make bias_startup`) and VBC kicked by 1.9 mV to 3.1 mV (`make bias_kick`). DR4 (`make dr4`, 78919c0) gives full scale losing 0.0015 LSB between 0.80 V and 0.79 V at the pin at slow_hot, and found no start point at slow. The dnl bench with msb_array extracted with wire resistance (`make dnl_rc`, doc/runs/dnl_rc.rst) is still the record of ef03855, and `make sweep` and `make carry_tail` were not run again: their records are those of 43a21a7 (worst |DNL| of 0.170 LSB and 0.261 LSB and worst |INL| of 0.188 LSB and 0.468 LSB over all 1024 codes of two drawn copies, the model within 0.038 LSB of them; and a carry tail with no value, because sample 95 found no start point at the pin's high end, which the dnl bench now reaches in four steps of the pin). `signoff/pending` lists what these records leave open.
 
 ## Placement model and update register
 
@@ -82,11 +91,11 @@ Build the whole circuit and run it at typical, printing code against current:
 
     make typical
 
-Run the tests (pytest, then the whole sign-off of both configurations, `signoff/emeladder.toml` and, beside it, `signoff/msb_array.toml`, whose report follows):
+Run the tests (pytest, then the whole sign-off of the four configurations: `signoff/emeladder.toml` and, beside it one after another, the drawn cells' own `signoff/msb_array.toml`, `signoff/bias_mirror.toml` and `signoff/power_control.toml`, whose reports follow):
 
     make test
 
-`make` alone builds the leaf-cell netlists from their xschem schematics, the nodesets of the DC benches, the msb_array and power_control layouts (each with its own check of the latch-up tie distance and the wide-line spacing rules) and the update register mapped onto kit cells, all under `build/`. The schematics are the source. `scripts/nodesets.py` writes the nodesets from the netlists, and `benches/code_stimulus.py` types out the committed logic stimuli (`make stimuli`).
+`make` alone builds the leaf-cell netlists from their xschem schematics, the nodesets of the DC benches, the msb_array, bias_mirror and power_control layouts (each with its own check of the latch-up tie distance and the wide-line spacing rules) and the update register mapped onto kit cells, all under `build/`. The schematics are the source. `scripts/nodesets.py` writes the nodesets from the netlists, and `benches/code_stimulus.py` types out the committed logic stimuli (`make stimuli`).
 
 ## Layout of the repository
 
@@ -107,4 +116,4 @@ Run the tests (pytest, then the whole sign-off of both configurations, `signoff/
 
 ## Recorded runs
 
-The runs for the design review's findings and the block benches are make targets that run through `signoff sim runs/runs.toml` and write what they printed, with the command and the commit, to `doc/runs/`, failures too: `make dr1` to `make dr4`, `make out_stage_dump`, `make bias_startup`, `make bias_kick` (all of them with `make runs`), `make crossings` (each block's shortest bench and the compliance bench at slow, fast and hot at 3.0 V, ss MOS with bcs rppd and ff MOS with wcs rppd), `make dnl_rc` (the dnl bench at tt and slow_hot with msb_array extracted with wire resistance), `make carry_tail` (the dnl bench over 200 mismatch seeds at typical), `make sweep` (all 1024 codes of a drawn copy of the core on transistors at typical, beside the model fed with that copy's values, for two seeds) and `make plots` (the datasheet's runs and plots). `scripts/record_run.py` refuses a tree with changes that no commit holds, so every record can be made again from the commit that it names.
+The runs for the design review's findings and the block benches are make targets that run through `signoff sim runs/runs.toml` and write what they printed, with the command and the commit, to `doc/runs/`, failures too: `make dr1` to `make dr4`, `make out_stage_dump`, `make bias_startup`, `make bias_kick` (all of them with `make runs`), `make crossings` (each block's shortest bench and the compliance bench at slow, fast and hot at 3.0 V, ss MOS with bcs rppd and ff MOS with wcs rppd), `make dnl_rc` (the dnl bench at tt and slow_hot with msb_array extracted with wire resistance), `make carry_tail` (the dnl bench over 200 mismatch seeds at typical), `make sweep` (all 1024 codes of a drawn copy of the core on transistors at typical, beside the model fed with that copy's values, for two seeds) and `make plots` (the datasheet's runs and plots, the power bench's sequence of EN, VDDD and IOUT among them). `scripts/record_run.py` refuses a tree with changes that no commit holds, so every record can be made again from the commit that it names.
