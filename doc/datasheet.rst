@@ -66,7 +66,8 @@ Using it
 --------
 
 Feed IREF with 10 uA from the start of the supply ramp. The reference leg
-conducts with VDD absent, so IREF stays below 1.5 V while VDD rises. Hold
+conducts with VDD absent, so IREF stays below 1.5 V during the supply ramp,
+but at slow the release that ends the power-up lifts it above 1.5 V. Hold
 RST_N low until both supplies are up. The output then sinks the zero-code
 current, at most 50 nA, once the wake-up that follows VDDD's arrival is over
 (up to 15 us after the VDDD detector releases OFF, see Power-up, power-down
@@ -131,7 +132,8 @@ plot below shows the sequence of power_en at tt.
      - 0.02 nA
      - 1.5 nA (fast)
      - 50 nA
-   * - current sourced into IOUT at any entry or release, 1 us average
+   * - current sourced into IOUT at EN falling and rising, VDDD arriving
+       late and IREF arriving, 1 us average
      - 27.7 nA
      - 27.7 nA (tt)
      - 50 nA
@@ -141,13 +143,19 @@ plot below shows the sequence of power_en at tt.
      - 10 us
    * - wake-up at EN rising after a power-up into OFF, to code 1023 within
        0.5 LSB
-     - 13.0 us
-     - 13.0 us (slow_hot), missed
+     - more than 13 us, because the output is still settling when the
+       bench's window closes
+     - more than 13 us, because the output is still settling when the
+       bench's window closes, missed
      - 10 us
    * - peak v(IREF) through every sequence
      - 1.45 V
      - 1.62 V (slow), missed
      - 1.5 V
+
+At the release that ends a power-up with VDD, VDDD and EN rising together,
+the output sources current into IOUT, failing the 50 nA limit of
+release_sourcing.
 
 The OFF lines move in this order (times at tt, from the design notes'
 signoff sim runs of the power benches):
@@ -171,12 +179,12 @@ signoff sim runs of the power benches):
      - at once
    * - code 1023 back within 0.5 LSB (wake_up)
      -
-     - 13.0 us after EN rises (CI run of 9b1fa71)
+     - more than 13 us after EN rises, because the output is still
+       settling when the bench's window closes (CI run of 9b1fa71)
 
-So the output sinks while it settles and does not source. Every
-figure in this section was simulated with IREF at 10 uA only. The timers run
-on the reference current, so they stretch as it falls, and the 9 uA to 11 uA
-range of the ports table was not run for this section.
+Every figure in this section was simulated with IREF at 10 uA only. The
+timers run on the reference current, so they stretch as it falls, and the
+9 uA to 11 uA range of the ports table was not run for this section.
 
 Characteristics
 ---------------
@@ -192,6 +200,9 @@ the placement model, model_agreement from the model against 20 drawn copies of
 the core, and the logic rows from Icarus and the OpenROAD flow.
 
 .. include:: datasheet_table.rst
+
+wake_up is more than 13 us, because the output is still settling when the
+bench's window closes, and the table prints the length of that window.
 
 Accuracy model
 --------------

@@ -598,7 +598,8 @@ named in the closing note repeats them on the committed sheets.
    - sinks mirrored from the VBP leg (0.6 uA at every corner), 1 pF and
      2 pF: sourcing at most 25 nA and v(IREF) at most 1.49 V at tt, slow_hot
      and fast, but the wake at code 0 after VDDD's arrival takes 10.7 us to
-     11.3 us and the EN-rising wake 12.1 us to 13 us.
+     11.3 us and the EN-rising wake more than 13 us, because the output
+     is still settling when the bench's window closes.
 
    The last is built, because it keeps the output from sourcing at every
    corner run. The sourcing limit and the wake-up limit pull the

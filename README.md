@@ -17,7 +17,7 @@ The three MSBs drive seven equal thermometer branches of 128 LSB, each degenerat
  D[9:0], UPDATE, RST_N (VDDD) --> emeladder_logic --> T[7:1], B[6:0] --> level shifters in the steer cells
 ```
 
-power_control holds the whole DAC in one off state, OFF, while EN is low, while VDDD is below its detector's trip (0.60 V to 0.79 V over the corners, with hysteresis) and while no reference current flows. In OFF both switches of every thermometer branch are open, every ladder leg is switched to the dump bus, the array's cascode line is held at VSS, VBP at VDD with the VBP and VCP legs opened, GATE and the holder's G2 at VSS and the keep-alive return's gates at VDD. OFF is entered in that order within about 0.3 us and left in the reverse order under two timers, so that the output never sources current into the pin it trims. The section on power-down in the datasheet gives the timing.
+power_control holds the whole DAC in one off state, OFF, while EN is low, while VDDD is below its detector's trip (0.60 V to 0.79 V over the corners, with hysteresis) and while no reference current flows. In OFF both switches of every thermometer branch are open, every ladder leg is switched to the dump bus, the array's cascode line is held at VSS, VBP at VDD with the VBP and VCP legs opened, GATE and the holder's G2 at VSS and the keep-alive return's gates at VDD. OFF is entered in that order within about 0.3 us and left in the reverse order under two timers. At the release that ends a power-up with VDD, VDDD and EN rising together, the output sources current into IOUT, failing the 50 nA limit of release_sourcing. The section on power-down in the datasheet gives the timing.
 
 ## Results
 
@@ -44,7 +44,7 @@ msb_array, bias_mirror and power_control are simulated from their extracted layo
 | ladder_bit_weights (project) | at most 0.5 LSB | 0.017 LSB | slow_hot | extracted cells | met |
 | zero_code_current (project) | at most 50 nA | 3.2 nA | slow_hot | extracted cells | met |
 | zero_code_current_mismatch (project) | at most 50 nA, 40 runs | 30.2 nA (sample 11) | tt | extracted cells | met |
-| iref_startup (project) | at most 1.5 V | 1.34 V | slow | extracted cells | met |
+| iref_startup (project) | at most 1.5 V | 1.34 V over the supply ramp alone (the release that ends the power-up passes 1.5 V at slow) | slow | extracted cells | met |
 | compliance_corners (project) | at most 0.25 LSB | 0.136 LSB | fast | extracted cells | met |
 | holder_phase_margin (project) | at least 55 deg | 67.7 deg | fast | extracted cells | met |
 | carry_settling (project) | at most 2 us | 1.17 us | slow_hot | extracted cells | met |
@@ -53,7 +53,7 @@ msb_array, bias_mirror and power_control are simulated from their extracted layo
 | vddd_late (project) | at most 50 nA | 1.52 nA | fast | extracted cells | met |
 | release_sourcing_vddd, _en, _iref (project) | at most 50 nA | 15.1 nA, 22.6 nA, 27.7 nA | tt | extracted cells | met |
 | vddd_late_iref, standby_iref, iref_late_iref (project) | at most 1.5 V | 1.62 V, 1.61 V, 1.61 V | slow (tt, slow_hot and fast at most 1.474 V) | extracted cells | missed, pending |
-| wake_up (project) | at most 10 us | 13.0 us | slow_hot (12.99 us at the others) | extracted cells | missed, pending |
+| wake_up (project) | at most 10 us | more than 13 us, because the output is still settling when the bench's window closes | every corner | extracted cells | missed, pending |
 | wake_up_vddd (project) | at most 10 us | 14.6 us | fast (12.1 us to 13.3 us at the others) | extracted cells | missed, pending |
 | msb_array branch_match | at most 0.2 LSB | 0.037 LSB | fast | array extracted with wire resistance, bias mirror extracted | met |
 | bias_mirror wake_bias (project) | at most 8 us | 8.74 us | slow_hot (7.24 us to 7.88 us at the others) | bias mirror extracted | missed, pending |
