@@ -539,7 +539,11 @@ named in the closing note repeats them on the committed sheets.
    towards DUMPBUS: 478 nA averaged over 1 us at tt. The return now has its
    own, later timer. Its cascode source CPO also floated up to VDD in OFF
    and emptied into IOUT at the release (150 nA at slow). XMOD now holds CPO
-   at VSS while GATE is held.
+   at VSS while GATE is held. The release that ends a power-up with VDD,
+   VDDD and EN rising together still sources this way, because GATE rails
+   high while NODE sits at VSS, M_rc lifts NODE above DUMPBUS, and the
+   second timer runs out before NODE is back. It is not fixed, and
+   signoff/pending lists it.
 
 3. v(IREF) at the release. The VBP leg's series switch MVS lifted its drain
    from VSS to about 2 V within a nanosecond at the release, and through

@@ -14,6 +14,7 @@ states and power-down was then read the same way (DR24 to DR28). The
 power-down mode now carries the tests of DR15, DR16 and DR24 to DR27 in three
 short whole-IP transients (benches/power_vddd.sp, power_en.sp and
 power_iref.sp), and the design notes give where it departs from the plan.
+DR29, found later in the ordinary power-up, has no fix or test yet.
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +276,8 @@ power_iref.sp), and the design notes give where it departs from the plan.
      - A bias-present detector holds the off state without a reference, and
        the state is left in order.
      - release_sourcing_vddd, release_sourcing_en and release_sourcing_iref
-       at every entry and release, and wake_up.
+       at the entries and releases of power_vddd, power_en and
+       power_iref, and wake_up.
    * - DR28
      - A tail bar dropping 0.5 mV under the feed's pair costs 0.15 LSB to
        0.19 LSB between branch 1 and the feed.
@@ -283,3 +285,10 @@ power_iref.sp), and the design notes give where it departs from the plan.
      - At most 0.05 mV between any two tails.
      - scripts/lead_resistance.py (tails within 0.006 mV of each other as
        drawn), and branch_match on the array extracted with resistance.
+   * - DR29
+     - The release ending a power-up with VDD, VDDD and EN rising together
+       sources into IOUT above the release_sourcing limit and lifts
+       v(IREF) past 1.5 V at slow.
+     - serious
+     - Open (signoff/pending).
+     - None yet.
